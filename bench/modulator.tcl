@@ -1,0 +1,198 @@
+# Usage: tclsh bench/modulator.tcl offset|modulator|function|fullscale|duty
+
+source [file join [file dirname [info script]] measure.tcl]
+
+set period 976.5625e-9
+set first_edge 10.5e-6
+set settle_cycles 64
+set measured_cycles 256
+set lsb_mv 0.25
+set time_step 10n
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set; this bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+set job [lindex $argv 0]
+set root [pwd]
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set run_folder [environment SIGNOFF_DIR]
+set span_mv [environment SIGNOFF_SPAN]
+set vdd [environment SIGNOFF_VDD]
+set window_start [expr {$first_edge + $settle_cycles * $period}]
+set window_end [expr {$window_start + $measured_cycles * $period}]
+set stop_time [expr {$window_end + 10e-9}]
+set probes {v(dout) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)}
+
+# SIMULATION
+# One ngspice run for one input and trim code. The mismatch draw is fixed by the header's seed,
+# so every run of one sample sees the same devices.
+proc simulate {name vin_mv code low} {
+    global root header netlist run_folder span_mv vdd probes time_step stop_time
+    global period window_start window_end measured_cycles
+    set folder [file join $run_folder $name]
+    file mkdir $folder
+    set init [open [file join $folder .spiceinit] w]
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+    close $init
+
+    set template [open [file join $root bench modulator.sp] r]
+    set body [split [read $template] "\n"]
+    close $template
+    set deck [open [file join $folder run.sp] w]
+    puts $deck "* redzo modulator run $name"
+    puts $deck ".include $header"
+    puts $deck ".include $netlist"
+    puts $deck ".include [file join $root circuits redzo_mod.spice]"
+    set bits {}
+    for {set i 0} {$i < 6} {incr i} {
+        lappend bits "t$i=[expr {($code >> $i) & 1}]"
+    }
+    puts $deck ".param vin=[expr {$vin_mv / 1000.0}] low=$low [join $bits { }]"
+    foreach line [lrange $body 1 end] {
+        if {[string trim $line] ne ".end"} {
+            puts $deck $line
+        }
+    }
+    puts $deck ".control"
+    puts $deck "set wr_singlescale"
+    puts $deck "set wr_vecnames"
+    puts $deck "save [join $probes { }]"
+    puts $deck "tran $time_step $stop_time uic"
+    puts $deck "wrdata wave.txt [join $probes { }]"
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+
+    set started [clock milliseconds]
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {$status != 0} {
+        error "ngspice failed in $folder: $message"
+    }
+    set log [open [file join $folder run.log] r]
+    foreach line [split [read $log] "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            close $log
+            error "ngspice reported '$line' in $folder/run.log"
+        }
+    }
+    close $log
+
+    set wave [measure::read_wave [file join $folder wave.txt]]
+    file delete [file join $folder wave.txt]
+    set times [measure::column $wave time]
+    if {[lindex $times end] < $stop_time - 1e-9} {
+        error "run $name stopped at [lindex $times end] s, short of $stop_time s"
+    }
+    set dout [measure::column $wave v(dout)]
+    set inp [measure::column $wave v(inp)]
+    set inn [measure::column $wave v(inn)]
+    set supply [measure::column $wave i(vdd)]
+    set zero [lrepeat [llength $times] 0.0]
+
+    set bitstream [measure::bits $times $dout [expr {$window_start + 0.5 * $period}] $period \
+        $measured_cycles [expr {$vdd / 2.0}]]
+    set d [measure::density $bitstream]
+    set result [dict create \
+        density $d \
+        recovered_mv [measure::recovered_mv $d $span_mv] \
+        applied_mv [expr {1000.0 * [measure::window_mean $times $inp $inn $window_start $window_end]}] \
+        v1_peak_v [measure::peak_difference $times [measure::column $wave v(xdut.v1p)] \
+            [measure::column $wave v(xdut.v1n)] $window_start $window_end] \
+        v2_peak_v [measure::peak_difference $times [measure::column $wave v(xdut.v2p)] \
+            [measure::column $wave v(xdut.v2n)] $window_start $window_end] \
+        idd_ma [expr {-1000.0 * [measure::window_mean $times $supply $zero $window_start $window_end]}] \
+        cpu_s $seconds]
+    puts "run $name: vin $vin_mv mV, code $code, low $low: [dict get $result density] density,\
+        [format %.4f [dict get $result recovered_mv]] mV recovered,\
+        [format %.4f [dict get $result applied_mv]] mV applied, $seconds s"
+    return $result
+}
+
+proc figure {name value} {
+    puts "$name = [format %.6g $value]"
+}
+
+# TRIM
+# Shorted input at code 32, then the code that cancels the measured offset.
+proc trim {low} {
+    global lsb_mv
+    set raw [simulate raw 0.0 32 $low]
+    set offset [expr {[dict get $raw recovered_mv] - [dict get $raw applied_mv]}]
+    set code [measure::trim_code $offset $lsb_mv]
+    set trimmed [simulate trimmed 0.0 $code $low]
+    set residual [expr {[dict get $trimmed recovered_mv] - [dict get $trimmed applied_mv]}]
+    figure offset_raw_mv $offset
+    figure trim_code $code
+    figure offset_trimmed_mv [expr {abs($residual)}]
+    return [list $code [list $raw $trimmed]]
+}
+
+# DC POINTS
+# Each fraction of full scale after trim; prints the worst relative error.
+proc points {code fractions low runs} {
+    global span_mv
+    set errors {}
+    foreach fraction $fractions {
+        set result [simulate "point_$fraction" [expr {$fraction * $span_mv}] $code $low]
+        lappend runs $result
+        lappend errors [measure::error_pct [dict get $result recovered_mv] [dict get $result applied_mv]]
+    }
+    return [list [measure::worst $errors] $runs]
+}
+
+proc peaks {runs} {
+    set v1 {}
+    set v2 {}
+    set supply {}
+    set seconds 0.0
+    foreach run $runs {
+        lappend v1 [dict get $run v1_peak_v]
+        lappend v2 [dict get $run v2_peak_v]
+        lappend supply [dict get $run idd_ma]
+        set seconds [expr {$seconds + [dict get $run cpu_s]}]
+    }
+    figure v1_peak_v [measure::worst $v1]
+    figure v2_peak_v [measure::worst $v2]
+    figure idd_ma [measure::worst $supply]
+    figure run_seconds $seconds
+}
+
+switch -- $job {
+    offset {
+        lassign [trim 0.5] code runs
+        peaks $runs
+    }
+    modulator {
+        lassign [trim 0.5] code runs
+        lassign [points $code {0.5 -0.5} 0.5 $runs] worst runs
+        figure recovered_error_pct $worst
+        peaks $runs
+    }
+    function {
+        lassign [trim 0.5] code runs
+        lassign [points $code {-0.75 -0.5 0.5 0.75} 0.5 $runs] worst runs
+        figure error_pct $worst
+        peaks $runs
+    }
+    fullscale {
+        lassign [trim 0.5] code runs
+        lassign [points $code {1.0 -1.0} 0.5 $runs] worst runs
+        figure error_pct $worst
+        peaks $runs
+    }
+    duty {
+        lassign [trim 0.499] code runs
+        lassign [points $code {0.5 -0.5} 0.499 $runs] worst runs
+        figure error_pct $worst
+        peaks $runs
+    }
+    default {
+        error "unknown job '$job': offset, modulator, function, fullscale or duty"
+    }
+}

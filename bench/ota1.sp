@@ -1,0 +1,152 @@
+ota1 loop gain of the first integrator
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Iib vdd ib 11.25u
+Vrefp refp_s 0 1.3
+Rrefp refp_s refp 50
+Vrefn refn_s 0 0.5
+Rrefn refn_s refn 50
+Vvcm vcm_s 0 0.9
+Rvcm vcm_s vcm 50
+
+* BRIDGE, BALANCED
+Vbridge bridge 0 {vdd}
+Rb1 bridge inp 1k
+Rb2 inp 0 1k
+Rb3 bridge inn 1k
+Rb4 inn 0 1k
+
+* DAC HELD IN RZ ON THE SELECTED RANGE
+.param sel160=1
+Vrz160 rz160_s 0 {vdd*sel160}
+Rrz160 rz160_s rz160 50
+Vrz40 rz40_s 0 {vdd*(1-sel160)}
+Rrz40 rz40_s rz40 50
+Vlow low_s 0 0
+Rlow low_s low 50
+
+* DEVICE
+Xdut vdd 0 inp inn vgp vgn outp outn fbp fbn refp refn vcm ib low low rz40 low low rz160 redzo_int1
+
+* DC PATH ACROSS CINT
+* The integrator has no DC feedback, so 50 Mohm across each Cint sets the operating point.
+Rdcp vgp fbn 50meg
+Rdcn vgn fbp 50meg
+
+* NEXT STAGE LOAD
+* 700 kohm to a 0.9 V virtual ground and 50 fF, as the second integrator's input
+Vmid mid_s 0 0.9
+Rmid mid_s mid 50
+XRLP outp mid 0 sky130_fd_pr__res_high_po w=1 l=2153.8
+XRLN outn mid 0 sky130_fd_pr__res_high_po w=1 l=2153.8
+CLP outp 0 50f
+CLN outn 0 50f
+
+* LOOP PROBE
+* Voltage and current injection between out and fb, differential and common mode
+.param volt_p=0 volt_n=0 curr_p=0 curr_n=0
+Vinjp fbp outp dc 0 ac {volt_p}
+Vinjn fbn outn dc 0 ac {volt_n}
+Iinjp 0 fbp dc 0 ac {curr_p}
+Iinjn 0 fbn dc 0 ac {curr_n}
+
+.control
+save v(outp) v(outn) v(fbp) v(fbn) v(vgp) v(vgn) i(vinjp) i(vinjn)
+foreach range 160 40
+  if $range = 160
+    alterparam sel160=1
+  else
+    alterparam sel160=0
+  end
+
+  * TAIL HEADROOM
+  * Device parameters by schematic name; an extracted netlist renames the devices.
+  reset
+  op
+  let vds5a = @m.xdut.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat5a = @m.xdut.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds5b = @m.xdut.xota.xm5b.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat5b = @m.xdut.xota.xm5b.msky130_fd_pr__nfet_01v8[vdsat]
+  let tail_margin_mv = 1000*min(vds5a - vdsat5a, vds5b - vdsat5b)
+  echo "range $range"
+  echo "tail_margin_mv = $&tail_margin_mv"
+
+  * DIFFERENTIAL VOLTAGE INJECTION
+  alterparam volt_p=0.5
+  alterparam volt_n=-0.5
+  alterparam curr_p=0
+  alterparam curr_n=0
+  reset
+  ac dec 20 1 10g
+  set dmv = $curplot
+  * DIFFERENTIAL CURRENT INJECTION
+  alterparam volt_p=0
+  alterparam volt_n=0
+  alterparam curr_p=0.5
+  alterparam curr_n=-0.5
+  reset
+  ac dec 20 1 10g
+  set dmi = $curplot
+  * COMMON-MODE VOLTAGE INJECTION
+  alterparam volt_p=0.5
+  alterparam volt_n=0.5
+  alterparam curr_p=0
+  alterparam curr_n=0
+  reset
+  ac dec 20 1 10g
+  set cmv = $curplot
+  * COMMON-MODE CURRENT INJECTION
+  alterparam volt_p=0
+  alterparam volt_n=0
+  alterparam curr_p=0.5
+  alterparam curr_n=0.5
+  reset
+  ac dec 20 1 10g
+  set cmi = $curplot
+  alterparam volt_p=0
+  alterparam volt_n=0
+  alterparam curr_p=0
+  alterparam curr_n=0
+
+  * AMPLIFIER GAIN
+  setplot $dmv
+  let amp = (v(outp)-v(outn))/(v(vgp)-v(vgn))
+  let amp_db = db(amp)
+  meas ac gain_low find amp_db at=10
+  let gain_db = gain_low
+  meas ac ugf when amp_db=0 fall=1
+  let ugf_mhz = ugf/1e6
+
+  * LOOP GAINS, DOUBLE INJECTION
+  * T = (Tv Ti - 1)/(Tv + Ti + 2), falling 0 dB crossing
+  let tv = -({$dmv}.v(outp)-{$dmv}.v(outn))/({$dmv}.v(fbp)-{$dmv}.v(fbn))
+  let io = -({$dmi}.i(vinjp)-{$dmi}.i(vinjn))
+  let ti = -io/(1+io)
+  let tdm = (tv*ti-1)/(tv+ti+2)
+  let tdm_db = db(tdm)
+  let tdm_ph = 180/pi*cph(tdm)
+  meas ac fdm when tdm_db=0 fall=last
+  meas ac phdm find tdm_ph at=fdm
+  let pm_deg = 180+phdm
+
+  let tvc = -({$cmv}.v(outp)+{$cmv}.v(outn))/({$cmv}.v(fbp)+{$cmv}.v(fbn))
+  let ioc = -({$cmi}.i(vinjp)+{$cmi}.i(vinjn))
+  let tic = -ioc/(1+ioc)
+  let tcm = (tvc*tic-1)/(tvc+tic+2)
+  let tcm_db = db(tcm)
+  let tcm_ph = 180/pi*cph(tcm)
+  meas ac fcm when tcm_db=0 fall=last
+  meas ac phcm find tcm_ph at=fcm
+  let cm_pm_deg = 180+phcm
+  let fdm_mhz = fdm/1e6
+  let fcm_mhz = fcm/1e6
+
+  echo "gain_db = $&gain_db"
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+  echo "cm_pm_deg = $&cm_pm_deg"
+  echo "loop crossings $&fdm_mhz MHz differential, $&fcm_mhz MHz common mode"
+end
+.endc
+.end

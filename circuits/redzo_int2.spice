@@ -1,0 +1,24 @@
+.include redzo_ota2.spice
+
+.subckt redzo_int2 vdd vss inp inn outp outn fbp fbn vcm ib
+
+* INPUT RESISTORS
+XR2P inp vg2p vss sky130_fd_pr__res_high_po w=1 l=2153.81 $ 700 k
+XR2N inn vg2n vss sky130_fd_pr__res_high_po w=1 l=2153.81
+
+* INTEGRATING BRANCHES
+XC2P vg2p zp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8.00 pF
+XC2N vg2n zn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
+XRZP zp fbn vss sky130_fd_pr__res_high_po w=1 l=656.39 $ 213.6 k, Rz C2 = 1.75 T
+XRZN zn fbp vss sky130_fd_pr__res_high_po w=1 l=656.39
+
+* AMPLIFIER
+XA vdd vss vg2p vg2n outp outn fbp fbn vcm ib redzo_ota2
+
+* WIRES
+cw_vg2p vg2p vss 5f $ wire estimate
+cw_vg2n vg2n vss 5f $ wire estimate
+cw_outp outp vss 10f $ wire estimate
+cw_outn outn vss 10f $ wire estimate
+
+.ends redzo_int2

@@ -1,0 +1,154 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. bench measure.tcl]
+
+set period 976.5625e-9
+set cases [file join [file dirname [info script]] cases]
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+# Bitstream waveform: dout moves 20 ns after each rising edge k*period, 1 ns slope.
+proc bitstream_wave {bits period} {
+    set times {0.0}
+    set values {0.0}
+    set level 0.0
+    set k 0
+    foreach b $bits {
+        set edge [expr {$k * $period + 20e-9}]
+        lappend times $edge [expr {$edge + 1e-9}]
+        lappend values $level [expr {1.8 * $b}]
+        set level [expr {1.8 * $b}]
+        incr k
+    }
+    lappend times [expr {[llength $bits] * $period}]
+    lappend values $level
+    return [list $times $values]
+}
+
+# DENSITY
+test density-ones {all ones read +1} -body {
+    measure::density [lrepeat 256 1]
+} -result 1.0
+
+test density-zeros {all zeros read -1} -body {
+    measure::density [lrepeat 256 0]
+} -result -1.0
+
+test density-weights {ones in the first 64 of 256: (2*2080 - 16512)/16512, not the plain -0.5} -body {
+    set bits [concat [lrepeat 64 1] [lrepeat 192 0]]
+    near [measure::density $bits] -0.748062015503876 1e-12
+} -result 1
+
+test density-short {[1 0 0 0] has weights 1 2 2 1, so -4/6} -body {
+    near [measure::density {1 0 0 0}] [expr {-4.0 / 6}] 1e-12
+} -result 1
+
+test density-odd {[1 1 0 0 0] has weights 1 2 3 2 1, so -3/9} -body {
+    near [measure::density {1 1 0 0 0}] [expr {-3.0 / 9}] 1e-12
+} -result 1
+
+test density-garbled {a bit that is not 0 or 1 fails} -body {
+    measure::density {1 0 x 1}
+} -returnCodes error -match glob -result "bit 2 is 'x'*"
+
+test density-too-short {one bit fails} -body {
+    measure::density {1}
+} -returnCodes error -match glob -result "density needs at least two bits*"
+
+# SAMPLING
+test bits-mid-period {reading half a period after each edge gives the bits as sent} -body {
+    set sent {1 0 1 1 0 0 0 1}
+    lassign [bitstream_wave $sent $period] times values
+    measure::bits $times $values [expr {0.5 * $period}] $period 8 0.9
+} -result {1 0 1 1 0 0 0 1}
+
+test bits-at-edge {reading at the edge itself gives the previous bit: the sampling phase matters} -body {
+    set sent {1 0 1 1 0 0 0 1}
+    lassign [bitstream_wave $sent $period] times values
+    measure::bits $times $values [expr {1.0 * $period}] $period 7 0.9
+} -result {1 0 1 1 0 0 0}
+
+test bits-outside {a read past the waveform fails} -body {
+    lassign [bitstream_wave {1 0} $period] times values
+    measure::bits $times $values [expr {0.5 * $period}] $period 3 0.9
+} -returnCodes error -match glob -result "time * lies outside the waveform*"
+
+# APPLIED INPUT
+test mean-sign {inp above inn reads positive, and the order of the pins sets the sign} -body {
+    set times {0.0 1e-6 2e-6}
+    set a {0.95 0.95 0.95}
+    set b {0.85 0.85 0.85}
+    list [near [measure::window_mean $times $a $b 0.0 2e-6] 0.1 1e-12] \
+        [near [measure::window_mean $times $b $a 0.0 2e-6] -0.1 1e-12]
+} -result {1 1}
+
+test mean-ramp {a ramp of a - b from 0 to 1 averages 0.5, and a half window 0.25} -body {
+    set times {0.0 1e-6}
+    set a {0.0 1.0}
+    set b {0.0 0.0}
+    list [near [measure::window_mean $times $a $b 0.0 1e-6] 0.5 1e-12] \
+        [near [measure::window_mean $times $a $b 0.0 0.5e-6] 0.25 1e-12]
+} -result {1 1}
+
+test peak {peak of |a - b| finds the negative excursion} -body {
+    measure::peak_difference {0 1 2 3} {0.9 1.2 0.5 0.9} {0.9 0.9 0.9 0.9} 0 3
+} -result 0.4
+
+# TRIM, ERROR AND WORST
+test trim-positive {+1.0 mV is cancelled by code 28} -body {
+    measure::trim_code 1.0 0.25
+} -result 28
+
+test trim-negative {-1.3 mV is cancelled by code 37} -body {
+    measure::trim_code -1.3 0.25
+} -result 37
+
+test trim-clamp {offsets past the span clamp to 0 and 63} -body {
+    list [measure::trim_code 10.0 0.25] [measure::trim_code -10.0 0.25]
+} -result {0 63}
+
+test trim-garbled {an offset that is not a number fails} -body {
+    measure::trim_code nan? 0.25
+} -returnCodes error -match glob -result "offset * is not a number"
+
+test recovered-ranges {d = 0.4 recovers 80 mV on the 160 mV range and 20 mV on the 40 mV range} -body {
+    list [near [measure::recovered_mv 0.4 160] 80.0 1e-9] [near [measure::recovered_mv -0.4 40] -20.0 1e-9]
+} -result {1 1}
+
+test error-relative {102 mV against 100 mV is 2%, and 98 mV too} -body {
+    list [near [measure::error_pct 0.102 0.100] 2.0 1e-9] \
+        [near [measure::error_pct -0.098 -0.100] 2.0 1e-9]
+} -result {1 1}
+
+test error-zero {a zero input has no relative error} -body {
+    measure::error_pct 0.001 0.0
+} -returnCodes error -match glob -result "relative error of a zero input"
+
+test worst-both-orders {the worst by magnitude, whichever comes first} -body {
+    list [measure::worst {1.0 -3.0 2.0}] [measure::worst {-3.0 1.0}] [measure::worst {1.0 -3.0}]
+} -result {-3.0 -3.0 -3.0}
+
+test worst-empty {no values fails} -body {
+    measure::worst {}
+} -returnCodes error -result "no values to take the worst of"
+
+# FILES
+test wave-missing {a missing waveform file fails} -body {
+    measure::read_wave [file join $cases no_such_wave.txt]
+} -returnCodes error -match glob -result "no waveform file*"
+
+test wave-garbled {a field that is not a number fails} -body {
+    measure::read_wave [file join $cases garbled_wave.txt]
+} -returnCodes error -match glob -result "*line 4: 'abc' is not a number"
+
+test wave-short-row {a row with a missing field fails} -body {
+    measure::read_wave [file join $cases short_row_wave.txt]
+} -returnCodes error -match glob -result "*line 3: 3 fields, expected 4"
+
+test wave-column {asking for a column the file lacks fails} -body {
+    measure::column [dict create time {0 1}] v(dout)
+} -returnCodes error -match glob -result "waveform has no column v(dout)*"
+
+cleanupTests
