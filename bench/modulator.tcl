@@ -7,7 +7,7 @@ set first_edge 10.5e-6
 set settle_cycles 64
 set measured_cycles 256
 set lsb_mv 0.25
-set time_step 10n
+set time_step 20n
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

@@ -34,14 +34,13 @@ Xdut vdd 0 inp inn vgp vgn outp outn fbp fbn refp refn vcm ib low low rz40 low l
 Rdcp vgp fbn 50meg
 Rdcn vgn fbp 50meg
 
-* NEXT STAGE LOAD
-* 700 kohm to a 0.9 V virtual ground and 50 fF, as the second integrator's input
-Vmid mid_s 0 0.9
-Rmid mid_s mid 50
-XRLP outp mid 0 sky130_fd_pr__res_high_po w=1 l=2153.8
-XRLN outn mid 0 sky130_fd_pr__res_high_po w=1 l=2153.8
-CLP outp 0 50f
-CLN outn 0 50f
+* NEXT STAGE
+* The second integrator itself, with its feedback closed. Its C2 branch has no DC path either,
+* so 50 Mohm from each internal virtual ground to the opposite output sets its operating point.
+Iib2 vdd ib2 5.625u
+Xload vdd 0 outp outn o2p o2n o2p o2n vcm ib2 redzo_int2
+Rdc2p xload.vg2p o2n 50meg
+Rdc2n xload.vg2n o2p 50meg
 
 * LOOP PROBE
 * Voltage and current injection between out and fb, differential and common mode

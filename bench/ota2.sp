@@ -15,9 +15,10 @@ xdut vdd 0 inp inn outp outn fbp fbn vcm ib redzo_int2
 rdcp xdut.vg2p fbn 50meg
 rdcn xdut.vg2n fbp 50meg
 
-* COMPARATOR LOAD
-cloadp outp 0 20f
-cloadn outn 0 20f
+* NEXT STAGE
+* The comparator, held in reset with CLK low, as its gates load the outputs for most of a period
+vclk clk 0 0
+xload vdd 0 outp outn clk q qb redzo_comp
 
 * LOOP PROBE
 * Voltage and current injection at the same break are combined as

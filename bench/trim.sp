@@ -7,10 +7,19 @@ trim DAC transfer at codes 0, 31, 32, 33 and 63
 .param b4={floor(code/16)-2*floor(code/32)}
 .param b5={floor(code/32)-2*floor(code/64)}
 
-* SUPPLIES
+* SUPPLIES AND BIAS
+* ibt comes from the V-to-I, as in the top, so the step tracks 1/R of res_high_po.
 vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-iibt vddb ibt 1.40625u
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 50
+xbias vdd 0 vcm ib1 ib2 ibt redzo_bias
+vib1 ib1 0 0.9
+vib2 ib2 0 0.9
+
+* INPUT RESISTOR
+* One Rin unit at 1 V gives the resistance that refers the current difference to the input.
+vrin rin_top 0 1
+xrin rin_top 0 0 sky130_fd_pr__res_high_po w=1 l=121.973
 
 * CODE
 vt0 t0 0 {b0*vdd}
@@ -21,9 +30,8 @@ vt4 t4 0 {b4*vdd}
 vt5 t5 0 {b5*vdd}
 
 * VIRTUAL GROUNDS
-vcm hold 0 0.9
-vpp outp hold 0
-vpn outn hold 0
+vpp outp vcm 0
+vpn outn vcm 0
 
 xdut vdd 0 ibt t0 t1 t2 t3 t4 t5 outp outn redzo_trimdac
 
@@ -32,14 +40,12 @@ foreach c 0 31 32 33 63
   alterparam code = $c
   reset
   op
-  let diff = (i(vpp) - i(vpn)) * 40e3 * 1e3
-  let idd = -i(vdd) * 1e6
+  let diff = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
   set d$c = "$&diff"
-  set idd$c = "$&idd"
 end
-let zero_mv = $d32
+let zero_error_mv = abs($d32)
 let lsb_mv = ($d63 - $d0) / 63
-let span_low_mv = $d0
+let span_low_mv = -$d0
 let span_high_mv = $d63
 let dnl_a = abs(($d32 - $d31) / lsb_mv - 1)
 let dnl_b = abs(($d33 - $d32) / lsb_mv - 1)
@@ -47,12 +53,10 @@ let dnl_lsb = dnl_a
 if dnl_b > dnl_a
   let dnl_lsb = dnl_b
 end
-let idd_ua = $idd32
-echo "zero_mv = $&zero_mv"
+echo "zero_error_mv = $&zero_error_mv"
 echo "lsb_mv = $&lsb_mv"
 echo "span_low_mv = $&span_low_mv"
 echo "span_high_mv = $&span_high_mv"
 echo "dnl_lsb = $&dnl_lsb"
-echo "idd_ua = $&idd_ua"
 .endc
 .end

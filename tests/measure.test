@@ -117,6 +117,10 @@ test recovered-ranges {d = 0.4 recovers 80 mV on the 160 mV range and 20 mV on t
     list [near [measure::recovered_mv 0.4 160] 80.0 1e-9] [near [measure::recovered_mv -0.4 40] -20.0 1e-9]
 } -result {1 1}
 
+test offset-negative {a stream with more zeros keeps its negative sign: [1 0 0 0] on the 40 mV range reads -33.33 mV} -body {
+    format %.2f [measure::recovered_mv [measure::density {1 0 0 0}] 40]
+} -result -33.33
+
 test error-relative {102 mV against 100 mV is 2%, and 98 mV too} -body {
     list [near [measure::error_pct 0.102 0.100] 2.0 1e-9] \
         [near [measure::error_pct -0.098 -0.100] 2.0 1e-9]
