@@ -125,12 +125,21 @@ proc trim {low} {
     set raw [simulate raw 0.0 32 $low]
     set offset [expr {[dict get $raw recovered_mv] - [dict get $raw applied_mv]}]
     set code [measure::trim_code $offset $lsb_mv]
-    set trimmed [simulate trimmed 0.0 $code $low]
+    set runs [list $raw]
+
+    # A run at code 32 again would repeat the raw run exactly, so its result stands.
+    if {$code == 32} {
+        set trimmed $raw
+        puts "run trimmed: code 32, the raw run stands"
+    } else {
+        set trimmed [simulate trimmed 0.0 $code $low]
+        lappend runs $trimmed
+    }
     set residual [expr {[dict get $trimmed recovered_mv] - [dict get $trimmed applied_mv]}]
     figure offset_raw_mv $offset
     figure trim_code $code
     figure offset_trimmed_mv [expr {abs($residual)}]
-    return [list $code [list $raw $trimmed]]
+    return [list $code $runs]
 }
 
 # DC POINTS

@@ -1,4 +1,4 @@
-trim DAC transfer at codes 0, 31, 32, 33 and 63
+trim DAC transfer, gate loop and start-up
 .param code=32
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -9,7 +9,8 @@ trim DAC transfer at codes 0, 31, 32, 33 and 63
 
 * SUPPLIES AND BIAS
 * ibt comes from the V-to-I, as in the top, so the step tracks 1/R of res_high_po.
-vdd vdd 0 {vdd}
+* The operating points take the DC value of vdd, the start-up transient its ramp.
+vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vvcm vcm_source 0 0.9
 rvcm vcm_source vcm 50
 xbias vdd 0 vcm ib1 ib2 ibt redzo_bias
@@ -35,7 +36,18 @@ vpn outn vcm 0
 
 xdut vdd 0 ibt t0 t1 t2 t3 t4 t5 outp outn redzo_trimdac
 
+* GATE LOOP PROBE
+* A second core on its own bias, with the follower gate driven from the reference drain.
+xbiasloop vdd 0 vcm ib1loop ib2loop ibtloop redzo_bias
+vib1loop ib1loop 0 0.9
+vib2loop ib2loop 0 0.9
+xloop vdd 0 ibtloop 0 0 0 0 0 vdd vcm vcm reference follow redzo_trimdac_core
+vinject follow reference dc 0 ac 1
+
 .control
+save i(vpp) i(vpn) i(vrin) v(reference) v(follow)
+
+* TRANSFER
 foreach c 0 31 32 33 63
   alterparam code = $c
   reset
@@ -58,5 +70,29 @@ echo "lsb_mv = $&lsb_mv"
 echo "span_low_mv = $&span_low_mv"
 echo "span_high_mv = $&span_high_mv"
 echo "dnl_lsb = $&dnl_lsb"
+
+* GATE LOOP
+* T = -v(reference)/v(follow), falling 0 dB crossing
+ac dec 20 10 100meg
+let loop = -v(reference)/v(follow)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac loop_unity when loop_db=0 fall=last
+meas ac loop_phase_unity find loop_phase at=loop_unity
+let loop_pm_deg = 180 + loop_phase_unity
+let loop_unity_khz = loop_unity/1e3
+echo "loop_pm_deg = $&loop_pm_deg"
+echo "loop_unity_khz = $&loop_unity_khz"
+
+* START-UP AT CODE 63
+* The modulator's measured window opens 73 us after its supply ramp starts; the output
+* there is compared with the operating point at code 63.
+alterparam code = 63
+reset
+tran 0.1u 80u uic
+let diff_t = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
+meas tran diff_window find diff_t at=73u
+let startup_error_pct = 100 * abs(diff_window - $d63) / abs($d63)
+echo "startup_error_pct = $&startup_error_pct"
 .endc
 .end

@@ -1,38 +1,37 @@
 .subckt redzo_trimdac vdd vss ibt t0 t1 t2 t3 t4 t5 outp outn
+xcore vdd vss ibt t0 t1 t2 t3 t4 t5 outp outn reference reference redzo_trimdac_core
+.ends redzo_trimdac
+
+* The core keeps the follower gate apart from the reference drain, so a bench can break the
+* gate loop there.
+.subckt redzo_trimdac_core vdd vss ibt t0 t1 t2 t3 t4 t5 outp outn reference follow
 
 * Groups of equal units use m with mult set to the same count. The kit divides the mismatch
-* draw by sqrt(mult), so a group varies as that many separate units would in sum, and it
-* costs one device evaluation. m alone would give a group the spread of a single unit.
+* draw by sqrt(mult), so a group varies as that many separate units would in sum, at the
+* cost of one device evaluation. m alone would give a group the spread of a single unit.
 
-* INPUT MIRROR
-* Every source is a stack of two equal devices, so drain voltage moves its current little.
-xnda nmi ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=45 mult=45 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 units
-xndb ibt ibt nmi vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=45 mult=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnoa nmo ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibt/45
-xnob pd ibt nmo vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* GATE LOOP
+* A follower drives the unit gates (about 30 pF) against a sink of ibt. A diode at the
+* unit current density would slew them at 3 nA a unit and take milliseconds after power-up.
+* The loop forces the reference group to carry ibt/180, so Iu is near ibt/1800 (3.1 nA).
+* The dominant pole is creference.
+xmirror ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=180 mult=180 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 180 units at ibt
+xpull gate ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=180 mult=180 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower bias, ibt
+xcopy reference ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibt/180
+xfollow vdd follow gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for headroom
+xref reference gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=11 mult=11 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 11 units, not 10: its drain sits 0.6 V above the unit drains
+xcref reference vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, loop unity gain near 70 kHz
 
-* UNIT REFERENCE
-xra mr pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 units, Iu = ibt/450
-xrb pd pd mr vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* SOURCES
+* One device of 120 um2 a unit (0.8% mismatch); at 3 nA its output resistance needs no cascode.
+xu0 x0 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu1 x1 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu2 x2 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu3 x3 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu4 x4 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=16 mult=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xu5 x5 gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=32 mult=32 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xufixed xf gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ n side, makes code 32 zero
 
-* BIT SOURCES
-xu0a mu0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 240 um2 a unit, 0.8% mismatch
-xu0b x0 pd mu0 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu1a mu1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu1b x1 pd mu1 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=2 mult=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu2a mu2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu2b x2 pd mu2 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=4 mult=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu3a mu3 pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu3b x3 pd mu3 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=8 mult=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu4a mu4 pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=16 mult=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu4b x4 pd mu4 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=16 mult=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu5a mu5 pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=32 mult=32 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xu5b x5 pd mu5 vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=32 mult=32 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* FIXED UNIT
-* Always on the n side, so code c gives (c - 32) units of difference and code 32 none.
-xufa muf pd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xufb xf pd muf vdd sky130_fd_pr__pfet_01v8 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * STEERING SWITCHES
 xsp0 outp tb0 x0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, drop under 1 mV
 xsn0 outn t0 x0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -64,7 +63,8 @@ xip5 tb5 t5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xin5 tb5 t5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE ESTIMATES
-cw_pd pd vss 20f $ wire estimate
+cw_gate gate vss 20f $ wire estimate
+cw_reference reference vss 5f $ wire estimate
 cw_outp outp vss 10f $ wire estimate
 cw_outn outn vss 10f $ wire estimate
-.ends redzo_trimdac
+.ends redzo_trimdac_core
