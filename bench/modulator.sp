@@ -1,6 +1,5 @@
 redzo modulator testbench
-* bench/modulator.tcl places the model header, the cells, redzo_mod and a .param line for
-* vin, low and t0 to t5 ahead of these lines, and its own control block after them.
+* This deck has no .param line and no control block: bench/modulator.tcl adds them.
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 pwl(0 0 10u {vdd})

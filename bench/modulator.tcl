@@ -7,7 +7,7 @@ set first_edge 10.5e-6
 set settle_cycles 64
 set measured_cycles 256
 set lsb_mv 0.25
-set time_step 20n
+set time_step 20n ;# gave the same bitstream as 10n at tt, in 3/4 of the time
 
 proc environment {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {

@@ -41,3 +41,32 @@ OTA2
   nulling resistor.
 - **Resistor lengths.** The first lengths of R2 and Rz were computed from the sheet
   resistance at 30 °C instead of 27 °C. We recomputed them at 27 °C.
+
+Trim DAC
+--------
+
+- **Simulation time.** With every unit source drawn as its own stacked pair, the trim DAC
+  held 266 devices and made a modulator transient take 345 s, against 110 s without it
+  (one schematic transient each at tt on ±160 mV, timed by ngspice).
+  Groups of equal units now use m with mult set to the same count. The kit divides the
+  mismatch draw by sqrt(mult), so a group varies as the sum of that many units would. A
+  transient now takes about 90 s (run_seconds of the function bench at tt).
+- **Fingered devices do not scale.** A first attempt used one device of 2^k fingers for
+  bit k. The kit's models gave a 32-finger device 22.4 times the current of one finger in
+  weak inversion, not 32. We use m and mult instead, which give exactly 32.
+- **Trim without effect in the modulator.** Codes 24 and 40 gave the same density as
+  code 32. The unit gates (tens of pF) were charged by the 31 nA of the reference diode,
+  so after power-up they needed milliseconds to settle and the DAC was still off in the
+  measured window. An operating-point bench could not show this. We drive the gates from
+  an nfet follower biased by ibt, in a loop that forces the reference group to ibt/180,
+  and raised ibt to four bias units. The trim bench now also runs a start-up transient
+  and the loop's phase margin. After the fix, codes 24 and 40 moved the recovered offset
+  by -2.03 mV and +2.01 mV (one schematic transient each at tt on ±160 mV, with the
+  10-unit reference of that moment).
+- **Unconnected input.** In the first follower version ibt reached no device inside the
+  core, so every unit carried picoamperes. The bench's step of 1e-4 mV showed it.
+- **Follower headroom.** A pfet follower needed 1.3 V of gate drive at 5.6 µA, leaving the
+  unit gates too high to conduct. The follower is an nfet_01v8_lvt source follower.
+- **Step 12% high.** With the reference group's drain 0.6 V above the unit drains, the
+  step came out at 0.280 mV. The reference group has 11 units, which gives 0.251 to
+  0.258 mV over the corners.

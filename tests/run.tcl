@@ -1,5 +1,3 @@
-# Runs every tests/*.test file and prints one closing line for all of them.
-
 set passed 0
 set failed 0
 foreach file [lsort [glob -directory [file dirname [info script]] *.test]] {
