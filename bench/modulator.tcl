@@ -27,12 +27,15 @@ set window_start [expr {$first_edge + $settle_cycles * $period}]
 set window_end [expr {$window_start + $measured_cycles * $period}]
 set stop_time [expr {$window_end + 10e-9}]
 set probes {v(dout) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)}
+set template [open [file join $root bench modulator.sp] r]
+set body [split [read $template] "\n"]
+close $template
 
 # SIMULATION
 # One ngspice run for one input and trim code. The mismatch draw is fixed by the header's seed,
 # so every run of one sample sees the same devices.
 proc simulate {name vin_mv code low} {
-    global root header netlist run_folder span_mv vdd probes time_step stop_time
+    global root header netlist run_folder span_mv vdd probes time_step stop_time body
     global period window_start window_end measured_cycles
     set folder [file join $run_folder $name]
     file mkdir $folder
@@ -40,9 +43,6 @@ proc simulate {name vin_mv code low} {
     puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $init
 
-    set template [open [file join $root bench modulator.sp] r]
-    set body [split [read $template] "\n"]
-    close $template
     set deck [open [file join $folder run.sp] w]
     puts $deck "* redzo modulator run $name"
     puts $deck ".include $header"
@@ -172,36 +172,22 @@ proc peaks {runs} {
     figure run_seconds $seconds
 }
 
-switch -- $job {
-    offset {
-        lassign [trim 0.5] code runs
-        peaks $runs
-    }
-    modulator {
-        lassign [trim 0.5] code runs
-        lassign [points $code {0.5 -0.5} 0.5 $runs] worst runs
-        figure recovered_error_pct $worst
-        peaks $runs
-    }
-    function {
-        lassign [trim 0.5] code runs
-        lassign [points $code {-0.75 -0.5 0.5 0.75} 0.5 $runs] worst runs
-        figure error_pct $worst
-        peaks $runs
-    }
-    fullscale {
-        lassign [trim 0.5] code runs
-        lassign [points $code {1.0 -1.0} 0.5 $runs] worst runs
-        figure error_pct $worst
-        peaks $runs
-    }
-    duty {
-        lassign [trim 0.499] code runs
-        lassign [points $code {0.5 -0.5} 0.499 $runs] worst runs
-        figure error_pct $worst
-        peaks $runs
-    }
-    default {
-        error "unknown job '$job': offset, modulator, function, fullscale or duty"
-    }
+# JOBS
+# CLK-low fraction, fractions of full scale after the trim, and the name of their worst error
+set jobs {
+    offset {0.5 {} {}}
+    modulator {0.5 {0.5 -0.5} recovered_error_pct}
+    function {0.5 {-0.75 -0.5 0.5 0.75} error_pct}
+    fullscale {0.5 {1.0 -1.0} error_pct}
+    duty {0.499 {0.5 -0.5} error_pct}
 }
+if {![dict exists $jobs $job]} {
+    error "unknown job '$job': [join [dict keys $jobs] {, }]"
+}
+lassign [dict get $jobs $job] low fractions error_name
+lassign [trim $low] code runs
+if {[llength $fractions] > 0} {
+    lassign [points $code $fractions $low $runs] worst runs
+    figure $error_name $worst
+}
+peaks $runs
