@@ -6,7 +6,7 @@ plan and working cases by hand and with an ideal loop model. A second reading of
 added two cases (11 and 12). Every finding was taken into the plan or the design. The
 table gives the failing case, its severity, the fix, the test or run that covers it and
 its result. Results are schematic figures from the `signoff run` of `bash .ci/run` in a
-fresh clone of commit 6c416a9, on 2026-12-25.
+fresh clone of commit b0a1fb1, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1

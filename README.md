@@ -23,7 +23,7 @@ areas and estimated wire loads. No block is drawn yet.
 ## Results
 
 All figures come from the schematic, in the `signoff run` of `bash .ci/run` in a fresh
-clone of commit 6c416a9 (run on 2026-12-25). Corners are tt (1.8 V, 27 °C), ss (1.7 V,
+clone of commit b0a1fb1 (run on 2026-12-25; an earlier run of 6c416a9 gave the same figures). Corners are tt (1.8 V, 27 °C), ss (1.7 V,
 -40 °C) and ff (1.9 V, 85 °C). Mismatch samples run at tt. The noise figure is an estimate
 from .noise with the DAC held, because ngspice has no periodic noise analysis.
 
@@ -131,7 +131,7 @@ second, so short decks show 0 s.
 | duty | as modulator with CLK low for 49.9% | tt, 2 ranges | 577 s |
 
 A modulator transient covers a 10 µs supply ramp, 64 settling cycles and 256 measured
-cycles, and takes about 90 s. The whole `signoff run` took 17 minutes.
+cycles, and takes about 90 s. The whole `signoff run` took 18 minutes.
 
 ## Files
 
