@@ -110,7 +110,7 @@ search the code on chip is not built yet.
 
 Each bench is a plain ngspice deck in `bench/`, except the modulator benches, which
 `bench/modulator.tcl` runs as separate transients (the trim run needs the offset measured
-before it). Times are from the same CI run on 8 cores: ngspice seconds summed over every
+before it). Times are from the CI run of 6c416a9 on 8 cores: ngspice seconds summed over every
 run of a bench. For the decks they are read from the run folders' file times, to the
 second, so short decks show 0 s.
 
