@@ -1,4 +1,4 @@
-# Usage: tclsh bench/modulator.tcl offset|modulator|function|fullscale|duty
+# Usage: tclsh bench/modulator.tcl offset|injected|modulator|function|fullscale|duty
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -119,11 +119,12 @@ proc figure {name value} {
 }
 
 # TRIM
-# Shorted input at code 32, then the code that cancels the measured offset.
-proc trim {low} {
+# Shorted input at code 32, then the code that cancels the measured offset. A bridge
+# imbalance of injected_mv counts as offset, so the trim must cancel it too.
+proc trim {low injected_mv} {
     global lsb_mv
-    set raw [simulate raw 0.0 32 $low]
-    set offset [expr {[dict get $raw recovered_mv] - [dict get $raw applied_mv]}]
+    set raw [simulate raw $injected_mv 32 $low]
+    set offset [expr {[dict get $raw recovered_mv] - [dict get $raw applied_mv] + $injected_mv}]
     set code [measure::trim_code $offset $lsb_mv]
     set runs [list $raw]
 
@@ -132,10 +133,10 @@ proc trim {low} {
         set trimmed $raw
         puts "run trimmed: code 32, the raw run stands"
     } else {
-        set trimmed [simulate trimmed 0.0 $code $low]
+        set trimmed [simulate trimmed $injected_mv $code $low]
         lappend runs $trimmed
     }
-    set residual [expr {[dict get $trimmed recovered_mv] - [dict get $trimmed applied_mv]}]
+    set residual [expr {[dict get $trimmed recovered_mv] - [dict get $trimmed applied_mv] + $injected_mv}]
     figure offset_raw_mv $offset
     figure trim_code $code
     figure offset_trimmed_mv [expr {abs($residual)}]
@@ -173,19 +174,25 @@ proc peaks {runs} {
 }
 
 # JOBS
-# CLK-low fraction, fractions of full scale after the trim, and the name of their worst error
+# CLK-low fraction, bridge offset by range in mV, fractions of full scale after the trim,
+# and the name of their worst error. The injected offsets are of opposite sign on the two
+# ranges and fall between codes, so the trim must move and round.
 set jobs {
-    offset {0.5 {} {}}
-    modulator {0.5 {0.5 -0.5} recovered_error_pct}
-    function {0.5 {-0.75 -0.5 0.5 0.75} error_pct}
-    fullscale {0.5 {1.0 -1.0} error_pct}
-    duty {0.499 {0.5 -0.5} error_pct}
+    offset {0.5 {40 0.0 160 0.0} {} {}}
+    injected {0.5 {40 -2.6 160 3.1} {} {}}
+    modulator {0.5 {40 0.0 160 0.0} {0.5 -0.5} recovered_error_pct}
+    function {0.5 {40 0.0 160 0.0} {-0.75 -0.5 0.5 0.75} error_pct}
+    fullscale {0.5 {40 0.0 160 0.0} {1.0 -1.0} error_pct}
+    duty {0.499 {40 0.0 160 0.0} {0.5 -0.5} error_pct}
 }
 if {![dict exists $jobs $job]} {
     error "unknown job '$job': [join [dict keys $jobs] {, }]"
 }
-lassign [dict get $jobs $job] low fractions error_name
-lassign [trim $low] code runs
+lassign [dict get $jobs $job] low offsets fractions error_name
+if {![dict exists $offsets $span_mv]} {
+    error "no bridge offset for the $span_mv mV range"
+}
+lassign [trim $low [dict get $offsets $span_mv]] code runs
 if {[llength $fractions] > 0} {
     lassign [points $code $fractions $low $runs] worst runs
     figure $error_name $worst

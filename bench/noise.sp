@@ -35,11 +35,24 @@ xint2 vdd 0 v1p v1n v2p v2n v2p v2n vcm ib2 redzo_int2
 rdcp vgp v1n 50meg noisy=0
 rdcn vgn v1p 50meg noisy=0
 
+* LONE 40 KOHM UNIT
+* ngspice gives some poly resistor models no thermal noise; this unit's density is
+* checked against 4kTR.
+irunit 0 runit dc 1u ac 1
+xrunit runit 0 0 sky130_fd_pr__res_high_po_1p41 l=172.48
+bkt kt 0 v=sqrt(4*1.380649e-23*(temper+273.15))
+
 .options klu=0
 .control
 noise v(v1p,v1n) vin dec 20 10 1k
 setplot noise2
 let noise_uvrms = inoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"
+
+noise v(runit) irunit dec 1 1k 1k
+op
+let unit_ohm = v(runit)/1u
+let unit_ratio = noise3.onoise_spectrum/(v(kt)*sqrt(unit_ohm))
+echo "unit_noise_ratio = $&unit_ratio"
 .endc
 .end

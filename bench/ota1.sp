@@ -42,6 +42,14 @@ Xload vdd 0 outp outn o2p o2n o2p o2n vcm ib2 redzo_int2
 Rdc2p xload.vg2p o2n 50meg
 Rdc2n xload.vg2n o2p 50meg
 
+* TAIL COPIES
+.param rep_drain=0.3 rep_gate5a=0.6 rep_gate5b=0.6
+vrepdrain repdrain 0 {rep_drain}
+vrepgate5a repgate5a 0 {rep_gate5a}
+vrepgate5b repgate5b 0 {rep_gate5b}
+xrep5a repdrain repgate5a 0 0 sky130_fd_pr__nfet_01v8 w=22 l=2 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xrep5b repdrain repgate5b 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * LOOP PROBE
 * Voltage and current injection between out and fb, differential and common mode
 .param volt_p=0 volt_n=0 curr_p=0 curr_n=0
@@ -51,7 +59,7 @@ Iinjp 0 fbp dc 0 ac {curr_p}
 Iinjn 0 fbn dc 0 ac {curr_n}
 
 .control
-save v(outp) v(outn) v(fbp) v(fbn) v(vgp) v(vgn) i(vinjp) i(vinjn)
+save v(outp) v(outn) v(fbp) v(fbn) v(vgp) v(vgn) i(vinjp) i(vinjn) v(ib) v(xdut.xota.tail) v(xdut.xota.cmctl)
 foreach range 160 40
   if $range = 160
     alterparam sel160=1
@@ -60,13 +68,22 @@ foreach range 160 40
   end
 
   * TAIL HEADROOM
-  * Device parameters by schematic name; an extracted netlist renames the devices.
+  * Read from copies of XM5A and XM5B held at the tail's own voltages, because the
+  * extracted core renames its devices.
   reset
   op
-  let vds5a = @m.xdut.xota.xm5a.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat5a = @m.xdut.xota.xm5a.msky130_fd_pr__nfet_01v8[vdsat]
-  let vds5b = @m.xdut.xota.xm5b.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat5b = @m.xdut.xota.xm5b.msky130_fd_pr__nfet_01v8[vdsat]
+  let vtail = v(xdut.xota.tail)
+  let vgate5a = v(ib)
+  let vgate5b = v(xdut.xota.cmctl)
+  alterparam rep_drain = $&vtail
+  alterparam rep_gate5a = $&vgate5a
+  alterparam rep_gate5b = $&vgate5b
+  reset
+  op
+  let vds5a = @m.xrep5a.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat5a = @m.xrep5a.msky130_fd_pr__nfet_01v8[vdsat]
+  let vds5b = @m.xrep5b.msky130_fd_pr__nfet_01v8[vds]
+  let vdsat5b = @m.xrep5b.msky130_fd_pr__nfet_01v8[vdsat]
   let tail_margin_mv = 1000*min(vds5a - vdsat5a, vds5b - vdsat5b)
   echo "range $range"
   echo "tail_margin_mv = $&tail_margin_mv"

@@ -20,7 +20,7 @@ vib2 ib2 0 0.9
 * INPUT RESISTOR
 * One Rin unit at 1 V gives the resistance that refers the current difference to the input.
 vrin rin_top 0 1
-xrin rin_top 0 0 sky130_fd_pr__res_high_po w=1 l=121.973
+xrin rin_top 0 0 sky130_fd_pr__res_high_po_1p41 l=172.48
 
 * CODE
 vt0 t0 0 {b0*vdd}
@@ -87,9 +87,10 @@ echo "loop_unity_khz = $&loop_unity_khz"
 * START-UP AT CODE 63
 * The modulator's measured window opens 73 us after its supply ramp starts; the output
 * there is compared with the operating point at code 63.
+* A 0.1 us step left integration noise of several percent on these nA currents.
 alterparam code = 63
 reset
-tran 0.1u 80u uic
+tran 0.02u 80u uic
 let diff_t = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
 meas tran diff_window find diff_t at=73u
 let startup_error_pct = 100 * abs(diff_window - $d63) / abs($d63)

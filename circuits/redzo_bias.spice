@@ -8,8 +8,8 @@ xcore vdd vss vcm ib1 ib2 ibt x x redzo_bias_core
 * V-TO-I LOOP
 * The amplifier holds x at vcm, so the reference leg carries vcm/Rb.
 * Rb is two of the 40 kohm units of Rin and Rdac, so every current tracks 1/R of res_high_po.
-xrb1 x xrbm vss sky130_fd_pr__res_high_po w=1 l=121.973
-xrb2 xrbm vss vss sky130_fd_pr__res_high_po w=1 l=121.973
+xrb1 x xrbm vss sky130_fd_pr__res_high_po_1p41 l=172.48
+xrb2 xrbm vss vss sky130_fd_pr__res_high_po_1p41 l=172.48
 
 * amplifier, x on the non-inverting side: pg rises when x rises
 xmpa da xa tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -18,17 +18,18 @@ xmla da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmlb pg da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * tail fed from a resistor, so the loop has no zero-current state
-xrt1 vdd rt1 vss sky130_fd_pr__res_high_po w=1 l=121.973
-xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=1 l=121.973
-xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=1 l=121.973
-xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=1 l=121.973
-xrt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=1 l=121.973
-xrt6 rt5 nt vss sky130_fd_pr__res_high_po w=1 l=121.973
+xrt1 vdd rt1 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+xrt5 rt4 rt5 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+xrt6 rt5 nt vss sky130_fd_pr__res_high_po_1p41 l=172.48
 xmtd nt nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xmt tail nt vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * dominant pole on pg
-xcc pg vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc1 pg vdd sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24 $ two make 3.2 pF
+xcc2 pg vdd sky130_fd_pr__cap_mim_m3_1 w=28.24 l=28.24
 
 * PMOS UNITS
 * One unit is vcm/(8 Rb); W/L 1 keeps pg above the amplifier's floor at ss.

@@ -3,14 +3,22 @@
 .subckt redzo_int2 vdd vss inp inn outp outn fbp fbn vcm ib
 
 * INPUT RESISTORS
-XR2P inp vg2p vss sky130_fd_pr__res_high_po w=1 l=2153.81 $ 700 k
-XR2N inn vg2n vss sky130_fd_pr__res_high_po w=1 l=2153.81
+XR2P inp vg2p vss sky130_fd_pr__res_high_po_0p69 l=1485.15 $ 700 k
+XR2N inn vg2n vss sky130_fd_pr__res_high_po_0p69 l=1485.15
 
 * INTEGRATING BRANCHES
-XC2P vg2p zp sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8.00 pF
-XC2N vg2n zn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-XRZP zp fbn vss sky130_fd_pr__res_high_po w=1 l=656.39 $ 213.6 k, Rz C2 = 1.75 T
-XRZN zn fbp vss sky130_fd_pr__res_high_po w=1 l=656.39
+XC2P1 vg2p zp sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14 $ five make 8.00 pF
+XC2P2 vg2p zp sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2P3 vg2p zp sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2P4 vg2p zp sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2P5 vg2p zp sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2N1 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2N2 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2N3 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2N4 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XC2N5 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
+XRZP zp fbn vss sky130_fd_pr__res_high_po_0p69 l=452.4 $ 213.6 k, Rz C2 = 1.75 T
+XRZN zn fbp vss sky130_fd_pr__res_high_po_0p69 l=452.4
 
 * AMPLIFIER
 XA vdd vss vg2p vg2n outp outn fbp fbn vcm ib redzo_ota2

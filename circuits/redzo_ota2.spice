@@ -17,14 +17,14 @@ XM7 outp ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps
 XM8 outn ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * COMPENSATION
-XRCP gp ccp vss sky130_fd_pr__res_high_po w=1 l=60.31 $ 20 k, LHP zero
-XRCN gn ccn vss sky130_fd_pr__res_high_po w=1 l=60.31
+XRCP gp ccp vss sky130_fd_pr__res_high_po_0p69 l=41.29 $ 20 k, LHP zero
+XRCN gn ccn vss sky130_fd_pr__res_high_po_0p69 l=41.29
 XCCP ccp outp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, loop crossing near 5 MHz
 XCCN ccn outn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * CMFB
-XRSP senp cms vss sky130_fd_pr__res_high_po w=1 l=767.29 $ 250 k sense
-XRSN senn cms vss sky130_fd_pr__res_high_po w=1 l=767.29
+XRSP senp cms vss sky130_fd_pr__res_high_po_0p69 l=528.88 $ 250 k sense
+XRSN senn cms vss sky130_fd_pr__res_high_po_0p69 l=528.88
 XCSP senp cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ bypass sense pole
 XCSN senn cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMCT ctail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.6 uA

@@ -27,12 +27,10 @@ XMBrz40N rz40_buf rz40_inv vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145
 XMBrz40P rz40_buf rz40_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RDAC 160 RANGE
-XRP160_1 vgp rp160_1 vss sky130_fd_pr__res_high_po w=1 l=121.973 ; 40 kohm unit
-XRP160_2 rp160_1 farp160 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN160_1 vgn rn160_1 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN160_2 rn160_1 farn160 vss sky130_fd_pr__res_high_po w=1 l=121.973
-Cw_farp160 farp160 vss 5f ; wire estimate
-Cw_farn160 farn160 vss 5f ; wire estimate
+XRP160_1 vgp rp160_1 vss sky130_fd_pr__res_high_po_1p41 l=172.48 ; 40 kohm unit
+XRP160_2 rp160_1 farp160 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN160_1 vgn rn160_1 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN160_2 rn160_1 farn160 vss sky130_fd_pr__res_high_po_1p41 l=172.48
 
 * SWITCHES 160 RANGE
 XMSPdp160N farp160 dp160_buf refn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; Ron below 0.1% of Rdac
@@ -49,24 +47,22 @@ XMSNrz160N farn160 rz160_buf vcm vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2
 XMSNrz160P farn160 rz160_inv vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * RDAC 40 RANGE
-XRP40_1 vgp rp40_1 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRP40_2 rp40_1 rp40_2 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRP40_3 rp40_2 rp40_3 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRP40_4 rp40_3 rp40_4 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRP40_5 rp40_4 rp40_5 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRP40_6 rp40_5 rp40_6 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRP40_7 rp40_6 rp40_7 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRP40_8 rp40_7 farp40 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_1 vgn rn40_1 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_2 rn40_1 rn40_2 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_3 rn40_2 rn40_3 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_4 rn40_3 rn40_4 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_5 rn40_4 rn40_5 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_6 rn40_5 rn40_6 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_7 rn40_6 rn40_7 vss sky130_fd_pr__res_high_po w=1 l=121.973
-XRN40_8 rn40_7 farn40 vss sky130_fd_pr__res_high_po w=1 l=121.973
-Cw_farp40 farp40 vss 5f ; wire estimate
-Cw_farn40 farn40 vss 5f ; wire estimate
+XRP40_1 vgp rp40_1 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRP40_2 rp40_1 rp40_2 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRP40_3 rp40_2 rp40_3 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRP40_4 rp40_3 rp40_4 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRP40_5 rp40_4 rp40_5 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRP40_6 rp40_5 rp40_6 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRP40_7 rp40_6 rp40_7 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRP40_8 rp40_7 farp40 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_1 vgn rn40_1 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_2 rn40_1 rn40_2 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_3 rn40_2 rn40_3 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_4 rn40_3 rn40_4 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_5 rn40_4 rn40_5 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_6 rn40_5 rn40_6 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_7 rn40_6 rn40_7 vss sky130_fd_pr__res_high_po_1p41 l=172.48
+XRN40_8 rn40_7 farn40 vss sky130_fd_pr__res_high_po_1p41 l=172.48
 
 * SWITCHES 40 RANGE
 XMSPdp40N farp40 dp40_buf refn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; quarter of the 160 switch
