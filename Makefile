@@ -1,6 +1,8 @@
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup sim test unit signoff lock clean
+.PHONY: all setup sim test unit signoff layout crossings clean
 
 all: test
 
@@ -15,7 +17,21 @@ sim: setup
 unit:
 	tclsh tests/run.tcl
 
-signoff:
+layout: build/gds/redzo_int1.gds
+
+build/gds/redzo_int1.gds: layout/*.tcl
+	mkdir -p build/gds
+	$(MAGIC) layout/redzo_int1.tcl > build/gds/redzo_int1.log 2>&1 || { tail -20 build/gds/redzo_int1.log; exit 1; }
+	@grep -q '^layout written' build/gds/redzo_int1.log || { tail -20 build/gds/redzo_int1.log; exit 1; }
+
+doc/redzo_int1.png: build/gds/redzo_int1.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+# Each block's shortest bench at the crossings of the specification's ranges; outside CI.
+crossings: setup
+	tclsh bench/crossings.tcl
+
+signoff: layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -58,6 +58,9 @@ compose qc values 1 0 1 1 0
 let pulse_error_ns = 0
 let dead_ns = 1e3
 let dout_ok = 1
+* A measure that finds no edge keeps the value its name held, so each is preset
+* to -1 and one still below -0.5 counts as lost.
+let lost = 0
 
 foreach tag 40a 160b
 
@@ -66,6 +69,12 @@ foreach tag 40a 160b
     let ci = dpc[$n - 1]
     let fi = ci + 1
     let ri = ci + 2
+    let w = -1
+    let wl = -1
+    let tlr = -1
+    let tlf = -1
+    let tzf = -1
+    let tzr = -1
     meas tran w trig v(dp$tag) val=$&vh rise=$n targ v(dp$tag) val=$&vh fall=$n
     meas tran wl trig v(clk$tag) val=$&vh fall=$&fi targ v(clk$tag) val=$&vh rise=$&ri
     let e = abs(w - wl) * 1e9
@@ -76,6 +85,9 @@ foreach tag 40a 160b
     meas tran tlf when v(dp$tag)=$&vh fall=$n
     meas tran tzf when v(rz$tag)=$&vh fall=$&fi
     meas tran tzr when v(rz$tag)=$&vh rise=$&ri
+    if min(min(w, wl), min(min(tlr, tlf), min(tzf, tzr))) < -0.5
+      let lost = lost + 1
+    end
     let g = (tlr - tzf) * 1e9
     if g < dead_ns
       let dead_ns = g
@@ -92,6 +104,12 @@ foreach tag 40a 160b
     let fi = ci + 1
     let ri = ci + 2
     let nf = $n + 1
+    let w = -1
+    let wl = -1
+    let tlr = -1
+    let tlf = -1
+    let tzf = -1
+    let tzr = -1
     meas tran w trig v(dn$tag) val=$&vh rise=$n targ v(dn$tag) val=$&vh fall=$&nf
     meas tran wl trig v(clk$tag) val=$&vh fall=$&fi targ v(clk$tag) val=$&vh rise=$&ri
     let e = abs(w - wl) * 1e9
@@ -102,6 +120,9 @@ foreach tag 40a 160b
     meas tran tlf when v(dn$tag)=$&vh fall=$&nf
     meas tran tzf when v(rz$tag)=$&vh fall=$&fi
     meas tran tzr when v(rz$tag)=$&vh rise=$&ri
+    if min(min(w, wl), min(min(tlr, tlf), min(tzf, tzr))) < -0.5
+      let lost = lost + 1
+    end
     let g = (tlr - tzf) * 1e9
     if g < dead_ns
       let dead_ns = g
@@ -114,9 +135,14 @@ foreach tag 40a 160b
 
 * DOUT 20 NS AFTER EACH RISING EDGE
   foreach n 1 2 3 4 5
+    let tr = -1
+    let dv = -1
     meas tran tr when v(clk$tag)=$&vh rise=$n
     let ts = tr + 20e-9
     meas tran dv find v(dout$tag) at=$&ts
+    if min(tr, dv) < -0.5
+      let lost = lost + 1
+    end
     let want = qc[$n - 1]
     if want > 0.5
       if dv < vh
@@ -143,16 +169,21 @@ if idle_max < 0.1 * vh
 end
 
 * SUPPLY CURRENT, ONE INSTANCE
+* A drawn current reads negative, so the larger draw is the lesser value.
 let ta = 10e-9 + 976.5625e-9
 let tb = 10e-9 + 5 * 976.5625e-9
 meas tran ia avg i(vdda) from=$&ta to=$&tb
 meas tran ib avg i(vddb) from=$&ta to=$&tb
-let idd_ua = -max(ia, ib) * 1e6
+let idd_ua = -min(ia, ib) * 1e6
 
-echo "pulse_error_ns = $&pulse_error_ns"
-echo "dead_ns = $&dead_ns"
+if lost > 0
+  echo "Error: $&lost of the pulse and DOUT reads found no edge, so no timing figure is printed"
+else
+  echo "pulse_error_ns = $&pulse_error_ns"
+  echo "dead_ns = $&dead_ns"
+  echo "dout_ok = $&dout_ok"
+end
 echo "idle_ok = $&idle_ok"
-echo "dout_ok = $&dout_ok"
 echo "idd_ua = $&idd_ua"
 .endc
 .end
