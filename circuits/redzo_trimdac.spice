@@ -14,14 +14,15 @@ xcore vdd vss ibt t0 t1 t2 t3 t4 t5 outp outn reference reference redzo_trimdac_
 * A follower drives the unit gates (tens of pF) against a sink of ibt. A diode at the
 * unit current density would slew them at 3 nA a unit and take milliseconds after power-up.
 * The loop forces the reference group to carry ibt/180, so Iu is near ibt/1800 (3.1 nA).
-* The dominant pole is creference.
+* The dominant pole is the reference node with xcref1 to xcref3.
 xmirror ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=180 mult=180 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 180 units at ibt
 xpull gate ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=180 mult=180 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower bias, ibt
 xcopy reference ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibt/180
 xfollow vdd follow gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for headroom
 xref reference gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=11 mult=11 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 11 units, not 10: its drain sits 0.6 V above the unit drains
-xcref1 reference vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58 $ two make 2 pF, loop unity gain near 40 kHz
+xcref1 reference vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58 $ three make 3.1 pF, loop unity gain 27 kHz at tt
 xcref2 reference vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+xcref3 reference vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
 
 * SOURCES
 * One device of 120 um2 a unit (0.8% mismatch); at 3 nA its output resistance needs no cascode.
