@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix. All were met on the schematic.
+Each note gives what failed, its cause and the fix. Notes up to the trim DAC were met on
+the schematic. The notes under Generator devices and Drawn core were met while moving the
+schematics to the kit's generator devices and drawing the first integrator core.
 
 OTA1
 ----
@@ -70,3 +72,42 @@ Trim DAC
 - **Step 12% high.** With the reference group's drain 0.6 V above the unit drains, the
   step came out at 0.280 mV. The reference group has 11 units, which gives 0.251 to
   0.258 mV over the corners.
+
+Generator devices
+-----------------
+
+- **OTA2 phase margin 58°.** Moving R2, Rz and OTA2's resistors from 1 µm to 1.41 µm
+  bars of equal value dropped the phase margin from 73° to 58° at tt (ota2 bench,
+  schematic, ``signoff sim``). The kit's res_high_po model carries capacitance to the
+  substrate in proportion to area, and the wider bars doubled it at the second
+  integrator's virtual grounds. These resistors use the 0.69 µm bar, which has about
+  half the old area. The margin is 89° to 92° at tt, ss and ff.
+- **Trim start-up read from integration noise.** After the bias resistors moved to 1.41 µm
+  bars, trim_startup read 2.36% at ff, and 2.52% or 2.69% with one tail resistor fewer
+  or more (trim bench, schematic). The output was settled by then. The transient's 0.1 µs
+  step left noise of several percent on the nanoampere output currents, and a 0.2 µs step
+  read 6% at the same instant. With a 0.02 µs step the output at 73 µs equals the
+  operating point to 1e-4 %.
+- **Trim gate loop 51.5° at a crossing.** With ss transistors and low passives the gate
+  loop's unity gain rose to 47 kHz and its phase margin fell to 51.5° (``make crossings``,
+  schematic). We raised the reference node's capacitor from 2.1 pF to 3.1 pF (three
+  units). The margin is 65.4° at that crossing and 72° to 73° at tt, ss and ff.
+
+Drawn core
+----------
+
+- **Latch-up rules on wide fingers.** The first input pair had eight fingers of 50 µm a
+  side and failed the latch-up rule that keeps every diffusion within 15 µm of a tap
+  (LU.2), and the 50 µm load fingers failed LU.3. Fingers are 25 µm wide.
+- **Instances replaced by name.** ``magic::gencell`` called with the name of an instance
+  that is already in the cell changes that instance instead of adding one. Every
+  instance name carries its part's prefix.
+- **Device probes on the extracted core.** The ota1 bench read the tail headroom from
+  ``@m.xdut.xota.xm5a...``, which the extracted core does not have. The bench now biases
+  copies of the two tail devices at the tail's own net voltages (xota_tail and
+  xota_cmctl are labelled in the layout) and reads Vds - Vdsat from the copies.
+- **A planted fault that went blind.** With the core drawn, the Miller-cap patch to
+  circuits/redzo_ota1.spice changed nothing that was simulated. The layout fault is now a
+  patch to the layout script (an Rdac40 unit left out of its chain, caught by lvs), and
+  the circuit fault a patch to the trim DAC, which stays a schematic (its fixed unit
+  steered to the wrong side, caught by trim_zero).
