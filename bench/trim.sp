@@ -48,28 +48,38 @@ vinject follow reference dc 0 ac 1
 save i(vpp) i(vpn) i(vrin) v(reference) v(follow)
 
 * TRANSFER
+* An op that fails leaves no currents, so diff keeps its -1e9 preset and the code is lost.
+set lost = 0
 foreach c 0 31 32 33 63
   alterparam code = $c
   reset
   op
+  let diff = -1e9
   let diff = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
+  if diff < -1e8
+    set lost = 1
+  end
   set d$c = "$&diff"
 end
-let zero_error_mv = abs($d32)
-let lsb_mv = ($d63 - $d0) / 63
-let span_low_mv = -$d0
-let span_high_mv = $d63
-let dnl_a = abs(($d32 - $d31) / lsb_mv - 1)
-let dnl_b = abs(($d33 - $d32) / lsb_mv - 1)
-let dnl_lsb = dnl_a
-if dnl_b > dnl_a
-  let dnl_lsb = dnl_b
+if $lost = 0
+  let zero_error_mv = abs($d32)
+  let lsb_mv = ($d63 - $d0) / 63
+  let span_low_mv = -$d0
+  let span_high_mv = $d63
+  let dnl_a = abs(($d32 - $d31) / lsb_mv - 1)
+  let dnl_b = abs(($d33 - $d32) / lsb_mv - 1)
+  let dnl_lsb = dnl_a
+  if dnl_b > dnl_a
+    let dnl_lsb = dnl_b
+  end
+  echo "zero_error_mv = $&zero_error_mv"
+  echo "lsb_mv = $&lsb_mv"
+  echo "span_low_mv = $&span_low_mv"
+  echo "span_high_mv = $&span_high_mv"
+  echo "dnl_lsb = $&dnl_lsb"
+else
+  echo "Error: an operating point of codes 0, 31, 32, 33 or 63 failed, so no transfer figure is printed"
 end
-echo "zero_error_mv = $&zero_error_mv"
-echo "lsb_mv = $&lsb_mv"
-echo "span_low_mv = $&span_low_mv"
-echo "span_high_mv = $&span_high_mv"
-echo "dnl_lsb = $&dnl_lsb"
 
 * GATE LOOP
 * T = -v(reference)/v(follow), falling 0 dB crossing
@@ -94,6 +104,8 @@ tran 0.02u 80u uic
 let diff_t = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
 meas tran diff_window find diff_t at=73u
 let startup_error_pct = 100 * abs(diff_window - $d63) / abs($d63)
-echo "startup_error_pct = $&startup_error_pct"
+if $lost = 0
+  echo "startup_error_pct = $&startup_error_pct"
+end
 .endc
 .end

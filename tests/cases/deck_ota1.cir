@@ -5,7 +5,7 @@ ota1 deck fixture: known differential and common-mode loops
 .param gain_d=200 gain_d40=200 gain_c=40 pole_d=100k pole_c=1meg
 
 * AMPLIFIER
-* d = -gain_d vgd and c = -gain_c vgc, each through one pole.
+* d = -gain_d vgd (gain_d40 on range 40) and c = -gain_c vgc, each through one pole.
 ed d 0 vgn vgp {gain_d*sel160+gain_d40*(1-sel160)}
 ec1 c c1 vgp 0 {-gain_c/2}
 ec2 c1 0 vgn 0 {-gain_c/2}
