@@ -1,4 +1,4 @@
-# Coordinates are microns from the part's lower-left corner; the helpers add the origin.
+# Coordinates are microns from the part's lower-left corner; the procs below add the origin.
 
 proc redzo_ota1_rect {layer x1 y1 x2 y2} {
     upvar #0 redzo_ota1_origin o
