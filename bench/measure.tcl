@@ -160,6 +160,27 @@ proc measure::trim_code {offset_mv lsb_mv} {
     return [expr {max(0, min(63, $code))}]
 }
 
+# The code next to the trimmed one on the side that shrinks the residual, or an empty
+# string when the residual is within half a step. Clamped to the span like trim_code.
+proc measure::neighbour_code {code residual_mv lsb_mv} {
+    if {![string is double -strict $residual_mv]} {
+        error "residual '$residual_mv' is not a number"
+    }
+    if {abs($residual_mv) <= $lsb_mv / 2.0} {
+        return ""
+    }
+    set neighbour [expr {$code - ($residual_mv > 0 ? 1 : -1)}]
+    if {$neighbour < 0 || $neighbour > 63} {
+        return ""
+    }
+    return $neighbour
+}
+
+# Whether residual b is smaller in magnitude than residual a; a tie keeps a.
+proc measure::smaller {a b} {
+    return [expr {abs($b) < abs($a)}]
+}
+
 # Full scale of the DAC is 1.25 times the range, so d = 0.8 at +Vfs.
 proc measure::recovered_mv {d span_mv} {
     return [expr {$d * 1.25 * $span_mv}]

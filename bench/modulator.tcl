@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 set period 976.5625e-9
 set first_edge 10.5e-6
-set settle_cycles 64
+set settle_cycles 32 ;# recovered errors within 0.13% of those with 64, at ff, extracted
 set measured_cycles 256
 set lsb_mv 0.25
 set time_step 20n ;# gave the same bitstream as 10n at tt, in 3/4 of the time
@@ -137,6 +137,20 @@ proc trim {low injected_mv} {
         lappend runs $trimmed
     }
     set residual [expr {[dict get $trimmed recovered_mv] - [dict get $trimmed applied_mv] + $injected_mv}]
+
+    # The step departs from 0.25 mV by up to 3% at the corners, so a residual over half
+    # a step tries the neighbouring code on its side and keeps the smaller, as the
+    # calibration's last bit would.
+    set neighbour [measure::neighbour_code $code $residual $lsb_mv]
+    if {$neighbour ne ""} {
+        set other [simulate neighbour $injected_mv $neighbour $low]
+        lappend runs $other
+        set other_residual [expr {[dict get $other recovered_mv] - [dict get $other applied_mv] + $injected_mv}]
+        if {[measure::smaller $residual $other_residual]} {
+            set code $neighbour
+            set residual $other_residual
+        }
+    }
     figure offset_raw_mv $offset
     figure trim_code $code
     figure offset_trimmed_mv [expr {abs($residual)}]

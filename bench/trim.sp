@@ -95,14 +95,15 @@ echo "loop_pm_deg = $&loop_pm_deg"
 echo "loop_unity_khz = $&loop_unity_khz"
 
 * START-UP AT CODE 63
-* The modulator's measured window opens 73 us after its supply ramp starts; the output
-* there is compared with the operating point at code 63.
+* The modulator's measured window opens 41.75 us after its supply ramp starts (first clock
+* edge at 10.5 us, then 32 settling cycles). The output there is compared with the
+* operating point at code 63.
 * A 0.1 us step left integration noise of several percent on these nA currents.
 alterparam code = 63
 reset
-tran 0.02u 80u uic
+tran 0.02u 45u uic
 let diff_t = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
-meas tran diff_window find diff_t at=73u
+meas tran diff_window find diff_t at=41.75u
 let startup_error_pct = 100 * abs(diff_window - $d63) / abs($d63)
 if $lost = 0
   echo "startup_error_pct = $&startup_error_pct"

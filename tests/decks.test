@@ -250,7 +250,7 @@ test trim-loop {reference = -30 follow through 1 kHz and 2 us: fu 1 kHz sqrt(899
     list [near [figure $run loop_pm_deg] 70.32 1.0] [near [figure $run loop_unity_khz] 29.98 0.3]
 } -result {1 1}
 
-test trim-startup {the output is 0.98 of its operating point at 73 us: 2.0%} -body {
+test trim-startup {the output is 0.98 of its operating point at 41.75 us: 2.0%} -body {
     near [figure [deck trim deck_trim.cir] startup_error_pct] 2.0 0.01
 } -result 1
 

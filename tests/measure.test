@@ -113,6 +113,26 @@ test trim-garbled {an offset that is not a number fails} -body {
     measure::trim_code nan? 0.25
 } -returnCodes error -match glob -result "offset * is not a number"
 
+test neighbour-sides {a residual over half a step moves the code against its sign} -body {
+    list [measure::neighbour_code 43 0.27 0.25] [measure::neighbour_code 20 -0.2 0.25]
+} -result {42 21}
+
+test neighbour-within {a residual within half a step keeps the code} -body {
+    list [measure::neighbour_code 43 0.125 0.25] [measure::neighbour_code 43 -0.1 0.25]
+} -result {{} {}}
+
+test neighbour-clamp {no neighbour past the span} -body {
+    list [measure::neighbour_code 0 0.3 0.25] [measure::neighbour_code 63 -0.3 0.25]
+} -result {{} {}}
+
+test neighbour-garbled {a residual that is not a number fails} -body {
+    measure::neighbour_code 32 abc 0.25
+} -returnCodes error -match glob -result "residual * is not a number"
+
+test smaller-orders {the neighbour is kept only when its residual is smaller, in both orders and signs} -body {
+    list [measure::smaller 0.27 -0.04] [measure::smaller -0.04 0.27] [measure::smaller -0.2 0.1] [measure::smaller 0.1 0.1]
+} -result {1 0 1 0}
+
 test recovered-ranges {d = 0.4 recovers 80 mV on the 160 mV range and 20 mV on the 40 mV range} -body {
     list [near [measure::recovered_mv 0.4 160] 80.0 1e-9] [near [measure::recovered_mv -0.4 40] -20.0 1e-9]
 } -result {1 1}

@@ -29,8 +29,8 @@ vt5 t5 0 {b5*vdd}
 bcount count 0 v=(v(t0)+2*v(t1)+4*v(t2)+8*v(t3)+16*v(t4)+32*v(t5))/{vdd}
 
 * DAC
-* In the transient the output is 0.98 of its operating point from 50 us on.
-vscale scale 0 dc 1 pwl(0 0 50u 0.98 100u 0.98)
+* In the transient the output is 0.98 of its operating point from 30 us on.
+vscale scale 0 dc 1 pwl(0 0 30u 0.98 100u 0.98)
 bmv mv 0 v=0.25*(v(count)-32)+{zero}+{step_a}*u(v(count)-31.5)+{step_b}*u(v(count)-32.5)
 vvcm vcm_source 0 0.9
 rvcm vcm_source vcm 50
