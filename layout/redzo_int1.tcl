@@ -38,6 +38,18 @@ proc middle {pad} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
+# From a capacitor pad along its own layer to the vertical at x, down or up to the
+# amplifier pad's height, and into that pad on metal2.
+proc channel_route {cap_pad ota_pad x layer} {
+    lassign [middle $cap_pad] cap_x cap_y
+    lassign [middle $ota_pad] ota_x ota_y
+    horizontal $layer $cap_y $cap_x $x
+    vertical $layer $x $cap_y $ota_y
+    stack $x $ota_y $layer
+    horizontal metal2 $ota_y $x $ota_x
+    return $ota_y
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.4 0 0 0 c $layer
@@ -120,34 +132,13 @@ set fbp_x [expr {$channel + 5.0}]
 set fbn_x [expr {$channel + 8.0}]
 set vgp_x [expr {$channel + 11.0}]
 
-lassign [middle [pad $cint vgn 1]] x y
-lassign [middle [pad $ota inn]] ota_edge inn_y
-horizontal metal4 $y $x $vgn_x
-vertical metal4 $vgn_x $y $inn_y
-stack $vgn_x $inn_y metal4
-horizontal metal2 $inn_y $vgn_x $ota_edge
-
-lassign [middle [pad $cint fbp]] x y
-lassign [middle [pad $ota senp]] ota_edge senp_y
-horizontal metal3 $y $x $fbp_x
-vertical metal3 $fbp_x $y $senp_y
-stack $fbp_x $senp_y metal4
-horizontal metal2 $senp_y $fbp_x $ota_edge
-vertical metal4 $fbp_x 0 $senp_y
-
-lassign [middle [pad $cint fbn]] x y
-lassign [middle [pad $ota senn]] ota_edge senn_y
-horizontal metal3 $y $x $fbn_x
+channel_route [pad $cint vgn 1] [pad $ota inn] $vgn_x metal4
+channel_route [pad $cint vgp 1] [pad $ota inp] $vgp_x metal4
+set senn_y [channel_route [pad $cint fbn] [pad $ota senn] $fbn_x metal3]
 vertical metal3 $fbn_x $senn_y $height
-stack $fbn_x $senn_y metal3
-horizontal metal2 $senn_y $fbn_x $ota_edge
-
-lassign [middle [pad $cint vgp 1]] x y
-lassign [middle [pad $ota inp]] ota_edge inp_y
-horizontal metal4 $y $x $vgp_x
-vertical metal4 $vgp_x $y $inp_y
-stack $vgp_x $inp_y metal4
-horizontal metal2 $inp_y $vgp_x $ota_edge
+set senp_y [channel_route [pad $cint fbp] [pad $ota senp] $fbp_x metal3]
+stack $fbp_x $senp_y metal4
+vertical metal4 $fbp_x 0 $senp_y
 
 # BIAS INPUT
 lassign [middle [pad $ota ib]] x y
