@@ -3,10 +3,14 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the specification and the
 plan and working cases by hand and with an ideal loop model. A second reading of the plan
-added two cases (11 and 12). Every finding was taken into the plan or the design. The
-table gives the failing case, its severity, the fix, the test or run that covers it and
-its result. Results are schematic figures from the `signoff run` of `bash .ci/run` in a
-fresh clone of commit b0a1fb1, on 2026-12-25.
+added two cases (11 and 12). A reading of the landed schematic design and of the revised
+plan for the drawn core added cases 13 to 17. Every finding was taken into the plan or the
+design. The table gives the failing case, its severity, the fix, the test or run that
+covers it and its result. Results of cases 1 to 12 are schematic figures from the
+`signoff run` of `bash .ci/run` in a fresh clone of commit b0a1fb1. Results of cases 13
+to 17 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit 38082a8,
+with the first integrator extracted and the other blocks as schematics. Both runs were
+made on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +110,50 @@ fresh clone of commit b0a1fb1, on 2026-12-25.
        budget takes the 0.2% that this allows. One run at the limit.
      - duty bench, CLK low 49.9%, project row duty_error
      - Met. 0.25% at worst (±160 mV), against 0.2% expected from the duty alone.
+   * - 13
+     - The schematic names res_high_po at w = 1 µm and MIM squares of 50 to 63 µm, which
+       no generator of the kit draws, so netgen cannot pair the drawn devices with it.
+     - lvs fails on the drawn core, and no extracted row can be met.
+     - Every res_high_po is a generator width: the 40 kΩ unit is one 1.41 µm bar
+       (l = 172.48 µm) in Rin, Rdac and the bias; the second integrator's and OTA2's
+       resistors use 0.69 µm bars. Every MIM is a unit of at most 30 µm a side. A project
+       row checks that the 40 kΩ unit still makes 4kTR noise.
+     - lvs of signoff/redzo_int1.toml, every row at every corner, resistor_noise
+     - Met. LVS matches and DRC is clean (KLayout's deck and Magic's full rules). Noise of
+       one unit is 1.00 times 4kTR at every corner. Every row is met.
+   * - 14
+     - With redzo_int1 drawn, the planted Miller-cap patch edits a schematic that is no
+       longer simulated, so ota1_pm still passes.
+     - The fault check fails for a reason unrelated to the design.
+     - The layout fault is a patch to the layout script (one Rdac40 unit left out of its
+       chain), rebuilt by ``make layout``. The circuit fault aims at the trim DAC, which
+       stays a schematic (its fixed unit steered to the wrong side).
+     - [[fault]] entries of signoff/redzo_int1.toml and signoff/redzo.toml
+     - Met. lvs catches the layout fault, and trim_zero catches the circuit fault with
+       0.25 mV at code 32.
+   * - 15
+     - The ota1 bench reads the tail headroom from devices by schematic name, which the
+       extracted core does not have.
+     - ota1_gain, ota1_ugf and ota1_pm fail at every corner on the extracted core.
+     - The bench biases copies of the two tail devices at the voltages of the labelled
+       nets xota_tail and xota_cmctl and at ib, and reads Vds - Vdsat from the copies.
+     - ota1 bench on the extracted core
+     - Met. Tail margin 188 mV at worst (ss). Gain 76.4 dB, UGF 12.7 MHz and PM 64.9° at
+       worst (ff).
+   * - 16
+     - Without mismatch every corner trims to code 32, so a trim DAC that settles wrongly
+       in the loop at ss or ff meets offset_trimmed.
+     - A trim fault at the corners is seen by no row.
+     - The injected bench unbalances the bridge by +3.1 mV on ±160 mV and -2.6 mV on
+       ±40 mV, trims, and holds the residual to 0.3 mV (project row offset_injected).
+     - injected bench, ss and ff, both ranges
+     - Met. Codes 20 and 42 at both corners, residual 0.084 mV at worst (ss, ±40 mV).
+   * - 17
+     - The largest generator MIM is 1.82 pF, so twelve units give 21.8 pF and OTA1 swings
+       past its linear range at ff.
+     - fullscale_error and recovered_error at ff at risk.
+     - 13 units a side (23.6 pF; the drawn array adds about 1 pF a side between the
+       plates).
+     - fullscale bench at ss and ff
+     - Met. fullscale_error 0.22% at worst (ff, ±160 mV). Peak |v1| 0.84 V differential
+       at full scale (ff, ±160 mV).

@@ -111,3 +111,13 @@ Drawn core
   patch to the layout script (an Rdac40 unit left out of its chain, caught by lvs), and
   the circuit fault a patch to the trim DAC, which stays a schematic (its fixed unit
   steered to the wrong side, caught by trim_zero).
+
+Benches
+-------
+
+- **Trim code from the typical step.** With 64 settling cycles the injected bench read a
+  -2.63 mV offset at ff on ±40 mV, picked code 43 from the 0.25 mV step, and left
+  0.273 mV against the 0.3 mV limit, because the step is 0.258 mV at ff (CI run of
+  9b34628, extracted). Code 42 would have left about 0.04 mV. The trim now also runs the
+  neighbouring code when the residual exceeds half a step and keeps the smaller residual,
+  as the calibration's last bit would.

@@ -7,13 +7,16 @@ converts the bridge's differential output over a 1 kHz band on two ranges, ±40 
 bit has one rising and one falling DAC edge and edge asymmetry becomes a fixed gain term.
 A 6-bit current-steering trim DAC at the first virtual ground cancels the input offset.
 
-Every block is a transistor circuit on the sky130A kit, simulated in ngspice with junction
-areas and estimated wire loads. No block is drawn yet.
+Every block is a transistor circuit on the sky130A kit, simulated in ngspice. The first
+integrator (OTA1, the input resistors, the integrating capacitors, the RZ DAC switches and
+their drivers, and the unit resistor array) is drawn in Magic from the kit's device
+generators, and every bench that holds it simulates its extracted netlist. The other blocks
+are schematics with junction areas and estimated wire loads.
 
 ```
  bridge                 vgp/vgn                  v1                  v2
  inp ──Rin 40k──┬──────────┬──[OTA1]──┬──R2──[OTA2]──┬──[StrongARM+SR]──q──┬──► dout
- inn ──Rin 40k──┤  Cint 24p└──fb──────┤   C2 + Rz    │        ▲            │
+ inn ──Rin 40k──┤ Cint 23.6p└──fb─────┤   C2 + Rz    │        ▲            │
                 │                                    │       clkc     [RZ control]◄── clk, rng
  trim[5:0]──►[trim DAC]    [RZ DAC: Rdac pair per range, switches to refp/refn/vcm]◄─┘
                 │                  ▲
@@ -22,61 +25,90 @@ areas and estimated wire loads. No block is drawn yet.
 
 ## Results
 
-All figures come from the schematic, in the `signoff run` of `bash .ci/run` in a fresh
-clone of commit b0a1fb1 (run on 2026-12-25; an earlier run of 6c416a9 gave the same figures). Corners are tt (1.8 V, 27 °C), ss (1.7 V,
--40 °C) and ff (1.9 V, 85 °C). Mismatch samples run at tt. The noise figure is an estimate
-from .noise with the DAC held, because ngspice has no periodic noise analysis.
+All figures come from the `signoff run` of `bash .ci/run` in a fresh clone of commit
+38082a8 with an empty HOME, on 2026-12-25. It exited 0 after 2263 s: signoff/redzo.toml
+ended in SIGNOFF OPEN and signoff/redzo_int1.toml in SIGNOFF PASS. "Extracted" means the
+extracted netlist of the drawn first integrator with the other blocks as schematics;
+"schematic" means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V,
+-40 °C, res and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at
+tt. The noise figure is an estimate from .noise with the DAC held, because ngspice has no
+periodic noise analysis.
 
-| Row | Limit | Worst, where (range over the runs) |
-|---|---|---|
-| ota1_gain | ≥ 60 dB | 76.1 dB at ff (76.1 to 81.2) |
-| ota1_ugf | ≥ 10 MHz | 13.4 MHz at ff (13.4 to 14.3) |
-| ota1_pm | ≥ 55° | 64.2° at ff (64.2 to 83.1) |
-| ota1_cm_pm | ≥ 55° | 80.7° at ss (80.7 to 85.2) |
-| ota2_pm | ≥ 55° | 73.7° at tt (73.7 to 74.8) |
-| ota2_cm_pm | ≥ 55° | 92.0° at ff (92.0 to 100.9) |
-| bias_pm | ≥ 55° | 68.8° at ss (68.8 to 71.5) |
-| bias_startup | ≤ 20 µs | 8.7 µs at ss (7.3 to 8.7) |
-| function_typ | ≤ 2% | 0.20% at tt, ±40 mV (0.13 to 0.20) |
-| supply_current | ≤ 0.8 mA | 0.405 mA at tt |
-| recovered_error | ≤ 2% | 0.33% at ff, ±40 mV (0.06 to 0.33) |
-| offset_trimmed | ≤ 0.3 mV | 0.048 mV at ff, ±160 mV |
-| offset_sigma | ≤ 2.5 mV | 0.34 mV, tt, 8 samples, ±160 mV (0.27 on ±40 mV) |
-| offset_trimmed_mismatch | ≤ 0.3 mV | 0.12 mV, tt, 8 samples a range |
-| range_ratio | 3.96 to 4.04 | 3.993 to 4.011, tt, 16 samples |
-| noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.55 to 2.17) |
-| fullscale_error (project) | ≤ 2% | 0.17% at ss, ±160 mV (0.02 to 0.17) |
-| duty_error (project) | ≤ 2% | 0.25% at tt, ±160 mV, CLK low 49.9% |
-| ota1_tail_margin, ota2_tail_margin (project) | ≥ 50 mV | 196 mV and 192 mV at ss |
-| trim_step (project) | 0.2375 to 0.2625 mV | 0.251 to 0.258 mV |
-| trim_dnl (project) | ≤ 0.2 LSB | 0.134 LSB, tt, 16 samples |
-| trim_loop_pm (project) | ≥ 55° | 62.9° at ss |
-| trim_startup (project) | ≤ 2% | 1.84% at ff |
-| comp_delay (project) | ≤ 20 ns | 1.0 ns at ss |
-| dac_pulse (project) | ≤ 0.5 ns | 0.34 ns at ss |
-| dac_dead_time (project) | ≥ 0.05 ns | 0.069 ns at ff |
+| Row | Limit | Worst, where (range over the runs) | Source |
+|---|---|---|---|
+| ota1_gain | ≥ 60 dB | 76.4 dB at ff (76.4 to 81.1) | extracted |
+| ota1_ugf | ≥ 10 MHz | 12.7 MHz at ff (12.7 to 13.6) | extracted |
+| ota1_pm | ≥ 55° | 64.9° at ff (64.9 to 83.2) | extracted |
+| ota1_cm_pm | ≥ 55° | 79.5° at ss (79.5 to 84.0) | extracted |
+| ota2_pm | ≥ 55° | 89.2° at ff (89.2 to 91.5) | schematic |
+| ota2_cm_pm | ≥ 55° | 96.0° at ff (96.0 to 107.0) | schematic |
+| bias_pm | ≥ 55° | 66.2° at ss (66.2 to 69.9) | schematic |
+| bias_startup | ≤ 20 µs | 8.7 µs at ss (7.3 to 8.7) | schematic |
+| function_typ | ≤ 2% | 0.13% at tt, ±160 mV (0.10 on ±40 mV) | extracted |
+| supply_current | ≤ 0.8 mA | 0.415 mA at tt | extracted |
+| recovered_error | ≤ 2% | 0.17% at ss, ±160 mV (0.02 to 0.17) | extracted |
+| offset_trimmed | ≤ 0.3 mV | 0.024 mV at ff, ±160 mV | extracted |
+| offset_sigma | ≤ 2.5 mV | 0.34 mV, tt, 8 samples, ±160 mV (0.26 on ±40 mV) | extracted |
+| offset_trimmed_mismatch | ≤ 0.3 mV | 0.15 mV, tt, 8 samples a range | extracted |
+| range_ratio | 3.96 to 4.04 | 3.992 to 4.003, tt, 16 samples, in both configurations | extracted |
+| noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.56 to 2.17) | extracted |
+| fullscale_error (project) | ≤ 2% | 0.22% at ff, ±160 mV (0.01 to 0.22) | extracted |
+| offset_injected (project) | ≤ 0.3 mV | 0.084 mV at ss, ±40 mV (0.019 to 0.084) | extracted |
+| duty_error (project) | ≤ 2% | 0.32% at tt, ±160 mV, CLK low 49.9% | extracted |
+| ota1_tail_margin (project) | ≥ 50 mV | 188 mV at ss | extracted |
+| ota2_tail_margin (project) | ≥ 50 mV | 192 mV at ss | schematic |
+| resistor_noise (project) | 0.9 to 1.1 | 1.00 at every corner | kit model |
+| trim_step (project) | 0.2375 to 0.2625 mV | 0.251 to 0.258 mV | schematic |
+| trim_dnl (project) | ≤ 0.2 LSB | 0.123 LSB, tt, 16 samples | schematic |
+| trim_loop_pm (project) | ≥ 55° | 72.4° at ff | schematic |
+| trim_startup (project) | ≤ 2% | 0.18% at ss | schematic |
+| comp_delay (project) | ≤ 20 ns | 1.0 ns at ss | schematic |
+| dac_pulse (project) | ≤ 0.5 ns | 0.34 ns at ss | schematic |
+| dac_dead_time (project) | ≥ 0.05 ns | 0.069 ns at ff | schematic |
 
-Every row above is met. The trim, comparator, DAC-control and range-gating rows not
-shown are met too (see `build/signoff/redzo/spec/table.md` after a run). The model,
-calibration logic, layout and flow are not built yet. `signoff/pending` lists them, so the
-run ends in SIGNOFF OPEN, not SIGNOFF PASS.
+Every row above is met. The trim span and zero, comparator sign, range gating and DOUT rows
+not shown are met too (see `build/signoff/redzo/spec/table.md` after a run). The model,
+calibration logic, flow and datasheet are not built yet. `signoff/pending` lists them, so
+the run of signoff/redzo.toml ends in SIGNOFF OPEN, not SIGNOFF PASS.
 
 The modulator at tt, from the function bench of that run:
 
 | Range | Trim code | Worst error of -0.75, -0.5, +0.5, +0.75 of full scale | Supply current |
 |---|---|---|---|
-| ±40 mV | 32 | 0.20% | 0.405 mA |
-| ±160 mV | 32 | 0.13% | 0.405 mA |
+| ±40 mV | 32 | 0.10% | 0.414 mA |
+| ±160 mV | 32 | 0.13% | 0.415 mA |
+
+## Drawn core
+
+![redzo_int1](doc/redzo_int1.png)
+
+The first integrator is 491.4 µm by 267.0 µm, 131,200 µm² (redzo_int1.area_um2 of the same
+run). It passes DRC with no error in KLayout's deck and in Magic's full rules, and netgen
+matches it to circuits/redzo_int1.spice. Antenna and density rules are not run by
+`signoff`. The picture is made by `make doc/redzo_int1.png` (layout/png.py).
+
+`layout/redzo_int1.tcl` sources one script a part, places the parts left to right between
+a vcm line and the vss rail below and the vdd rail above, and wires them with straight
+paint and vias. Every port is a labelled piece of metal on the core's edge, and the two
+amplifier nets that the ota1 bench probes (xota_tail, xota_cmctl) are labelled too.
+
+| Part | Script | Size | Matching |
+|---|---|---|---|
+| Resistor array, RZ switches and drivers | layout/redzo_rzdac.tcl | 104.4 × 192.2 µm | 22 bars of the 40 kΩ unit with a dummy at each end; each Rdac pair shares its centroid, and the two Rin bars sit either side of the array's centre. One guard ring round the array, one round the switches. |
+| Integrating capacitors | layout/redzo_cint.tcl | 131.0 × 239.0 µm | 13 units of 30 µm a side per side in four columns ordered A B B A. |
+| OTA1 | layout/redzo_ota1.tcl | 228.0 × 182.0 µm | Input pair as 32 fingers in common centroid with a dummy at each end and a guard ring; loads interdigitated by finger pairs. |
 
 ## Use
 
-Two commands do all the set-up on a fresh Debian machine with the sky130A kit, ngspice
-and `signoff` installed:
+The commands below do all the set-up on a fresh Debian machine with the sky130A kit,
+ngspice, Magic, netgen, KLayout and `signoff` installed:
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the modulator at typical on both ranges: the trim, then -0.75, -0.5, +0.5 and +0.75 of full scale, printing each run's density and recovered input. |
-| `make test` | Runs the unit tests of the bench measurements, then `signoff run` on each configuration in `signoff/`. |
+| `make layout` | Draws the first integrator into build/gds/redzo_int1.gds. |
+| `make test` | Runs the unit tests of the bench measurements, draws the core, then runs `signoff run` on each configuration in `signoff/`. |
+| `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the fullscale job at two, written to doc/crossings.rst. |
 
 `signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
@@ -100,45 +132,66 @@ tolerance costs 0.2% of gain, which takes the gain budget from 0.7% to 0.9% on b
 ranges. The duty bench runs the modulator with CLK low for 49.9% of the period.
 
 The input-referred offset is cancelled by the trim code, found from the density with
-shorted inputs: code = 32 - round(offset / 0.25 mV). The trim DAC settles slowly after
-power-up, because its unit sources carry 3 nA. When the modulator's measured window opens,
-73 µs after the supply ramp starts, its output at code 63 is still 1.84% from its
-operating point at ff (trim bench, schematic). The offset-calibration logic that will
-search the code on chip is not built yet.
+shorted inputs: code = 32 - round(offset / 0.25 mV). The step is 0.251 to 0.258 mV over the
+corners, so where the trimmed residual exceeds half a step the benches also run the
+neighbouring code on the residual's side and keep the smaller residual. The trim DAC's
+unit sources carry 3 nA, and its gate loop settles it after power-up. When the modulator's
+measured window opens, 41.75 µs after the supply ramp starts, its output at code 63 is
+within 0.18% of its operating point at every corner (trim bench, schematic). The
+offset-calibration logic that will search the code on chip is not built yet.
 
 ## Benches
 
 Each bench is a plain ngspice deck in `bench/`, except the modulator benches, which
 `bench/modulator.tcl` runs as separate transients (the trim run needs the offset measured
-before it). Times are from the CI run of 6c416a9 on 8 cores: ngspice seconds summed over every
-run of a bench. For the decks they are read from the run folders' file times, to the
-second, so short decks show 0 s.
+before it). Times are from the CI run of 38082a8 on 8 cores: ngspice seconds summed over
+every run of a bench, with eight runs sharing the cores. For the decks they are read from
+the run folders' file times, to the second.
 
 | Bench | What it runs | Runs | ngspice time |
 |---|---|---|---|
-| ota1 | loop gain and A of OTA1 in its integrator, int2 as its load, both ranges | 3 corners | 4 s |
-| ota2 | loop gain of OTA2 in its integrator, the comparator as its load | 3 corners | 0 s |
+| ota1 | loop gain and A of OTA1 in its integrator, int2 as its load, both ranges | 3 corners | 14 s |
+| ota2 | loop gain of OTA2 in its integrator, the comparator as its load | 3 corners | 3 s |
 | bias | V-to-I loop gain and start-up from a supply ramp | 3 corners | 6 s |
-| dacratio | full-scale DAC currents of both ranges into held virtual grounds | 16 samples | 7 s |
-| noise | .noise of bias, int1, trim DAC and int2 with the DAC held | 3 corners, 2 ranges | 3 s |
-| trim | transfer at codes 0, 31, 32, 33, 63, gate loop, start-up | 3 corners, 16 samples | 24 s |
-| comp | decision time and sign at 1 mV | 3 corners | 26 s |
-| rzctl | pulse width, dead time, range gating, DOUT | 3 corners | 22 s |
-| offset | shorted input at code 32, then at the trimmed code | 16 samples | 2691 s |
-| modulator | trim, then ±Vfs/2 | 3 corners, 2 ranges | 1782 s |
-| function | trim, then -0.75, -0.5, +0.5, +0.75 of Vfs | tt, 2 ranges | 1042 s |
-| fullscale | trim, then +Vfs and -Vfs | ss and ff, 2 ranges | 1133 s |
-| duty | as modulator with CLK low for 49.9% | tt, 2 ranges | 577 s |
+| dacratio | full-scale DAC currents of both ranges into held virtual grounds | 16 samples, in each configuration | 13 s |
+| noise | .noise of bias, int1, trim DAC and int2 with the DAC held; one 40 kΩ unit against 4kTR | 3 corners, 2 ranges | 8 s |
+| trim | transfer at codes 0, 31, 32, 33, 63, gate loop, start-up | 3 corners, 16 samples | 38 s |
+| comp | decision time and sign at 1 mV | 3 corners | 31 s |
+| rzctl | pulse width, dead time, range gating, DOUT | 3 corners | 25 s |
+| offset | shorted input at code 32, then at the trimmed code | 16 samples | 4954 s |
+| injected | as offset with a bridge offset of +3.1 mV or -2.6 mV | ss and ff, 2 ranges | 1726 s |
+| modulator | trim, then ±Vfs/2 | 3 corners, 2 ranges | 3415 s |
+| function | trim, then -0.75, -0.5, +0.5, +0.75 of Vfs | tt, 2 ranges | 1827 s |
+| fullscale | trim, then +Vfs and -Vfs | ss and ff, 2 ranges | 2509 s |
+| duty | as modulator with CLK low for 49.9% | tt, 2 ranges | 940 s |
 
-A modulator transient covers a 10 µs supply ramp, 64 settling cycles and 256 measured
-cycles, and takes about 90 s. The whole `signoff run` took 18 minutes.
+A modulator transient covers a 10 µs supply ramp, 32 settling cycles and 256 measured
+cycles. With the extracted core it takes about 105 s alone and 160 to 200 s with eight
+runs on the cores (the schematic took about 90 s alone). The `signoff run` of
+signoff/redzo.toml took 37 minutes, above the 30 we aim at. Halving the settling cycles
+from 64 saved less than the extra devices of the extracted core cost: its input pair and
+loads come out as one device a finger, 166 MOS in place of 45.
+
+Two planted faults run in CI, each a patch applied to a copy of the project. In
+signoff/redzo.toml, tests/faults/trim_fixed_unit_swapped.patch steers the trim DAC's fixed
+unit to the wrong side, and trim_zero catches it (0.25 mV at code 32). In
+signoff/redzo_int1.toml, tests/faults/rdac40_unit_bypassed.patch leaves one Rdac40 unit out
+of its chain in the layout script, and lvs catches it after `make layout`.
+
+The crossings of `make crossings` (doc/crossings.rst) are the supply, temperature and
+process corners that CI does not run: ss at -40 °C and 1.9 V, ff at 85 °C and 1.7 V, ss
+transistors with low passives, ff transistors with high passives, and tt at -40 °C and
+85 °C. The first run, on the schematic, found the trim DAC's gate loop at 51.5° with ss
+transistors and low passives (doc/failures.rst). After that was mended, every row judged at
+the crossings was met.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, redzo_mod is the top |
-| bench/ | ngspice decks, the modulator runner `modulator.tcl` and its measurements `measure.tcl` |
-| signoff/ | the configuration, the copy of the specification's limits, and `pending` |
-| tests/ | unit tests of the measurements, their cases, and planted faults |
-| doc/ | design review, design failures |
+| layout/ | the Magic script of the drawn core and one script a part; png.py draws its picture |
+| bench/ | ngspice decks, the modulator runner `modulator.tcl` and its measurements `measure.tcl`, the crossings runner and its configuration |
+| signoff/ | the two configurations, the copies of the specification's limits, and `pending` |
+| tests/ | unit tests of the measurements and of the decks' arithmetic, their cases, and planted faults |
+| doc/ | design review, design failures, the crossings record, the layout picture |
