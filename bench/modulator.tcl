@@ -121,10 +121,14 @@ proc figure {name value} {
 # TRIM
 # Shorted input at code 32, then the code that cancels the measured offset. A bridge
 # imbalance of injected_mv counts as offset, so the trim must cancel it too.
+proc offset_mv {run injected_mv} {
+    return [expr {[dict get $run recovered_mv] - [dict get $run applied_mv] + $injected_mv}]
+}
+
 proc trim {low injected_mv} {
     global lsb_mv
     set raw [simulate raw $injected_mv 32 $low]
-    set offset [expr {[dict get $raw recovered_mv] - [dict get $raw applied_mv] + $injected_mv}]
+    set offset [offset_mv $raw $injected_mv]
     set code [measure::trim_code $offset $lsb_mv]
     set runs [list $raw]
 
@@ -136,7 +140,7 @@ proc trim {low injected_mv} {
         set trimmed [simulate trimmed $injected_mv $code $low]
         lappend runs $trimmed
     }
-    set residual [expr {[dict get $trimmed recovered_mv] - [dict get $trimmed applied_mv] + $injected_mv}]
+    set residual [offset_mv $trimmed $injected_mv]
 
     # The step departs from 0.25 mV by up to 3% at the corners, so a residual over half
     # a step tries the neighbouring code on its side and keeps the smaller, as the
@@ -145,7 +149,7 @@ proc trim {low injected_mv} {
     if {$neighbour ne ""} {
         set other [simulate neighbour $injected_mv $neighbour $low]
         lappend runs $other
-        set other_residual [expr {[dict get $other recovered_mv] - [dict get $other applied_mv] + $injected_mv}]
+        set other_residual [offset_mv $other $injected_mv]
         if {[measure::smaller $residual $other_residual]} {
             set code $neighbour
             set residual $other_residual
