@@ -94,7 +94,7 @@ amplifier nets that the ota1 bench probes (xota_tail, xota_cmctl) are labelled t
 
 | Part | Script | Size | Matching |
 |---|---|---|---|
-| Resistor array, RZ switches and drivers | layout/redzo_rzdac.tcl | 104.4 × 192.2 µm | 22 bars of the 40 kΩ unit with a dummy at each end; each Rdac pair shares its centroid, and the two Rin bars sit either side of the array's centre. One guard ring round the array, one round the switches. |
+| Resistor array, RZ switches and drivers | layout/redzo_rzdac.tcl | 104.4 × 192.2 µm | 22 bars of the 40 kΩ unit with a dummy at each end; each Rdac pair shares its centroid. The two Rin bars sit one bar pitch apart about the array's centre, since two single bars in a row cannot share one. One guard ring round the array, one round the switches. |
 | Integrating capacitors | layout/redzo_cint.tcl | 131.0 × 239.0 µm | 13 units of 30 µm a side per side in four columns ordered A B B A. |
 | OTA1 | layout/redzo_ota1.tcl | 228.0 × 182.0 µm | Input pair as 32 fingers in common centroid with a dummy at each end and a guard ring; loads interdigitated by finger pairs. |
 
