@@ -168,7 +168,9 @@ the run folders' file times, to the second.
 A modulator transient covers a 10 µs supply ramp, 32 settling cycles and 256 measured
 cycles. With the extracted core it takes about 105 s alone and 160 to 200 s with eight
 runs on the cores (the schematic took about 90 s alone). The `signoff run` of
-signoff/redzo.toml took 37 minutes, above the 30 we aim at. Halving the settling cycles
+signoff/redzo.toml took 37 minutes, above the 30 we aim at. A second CI run, on commit
+3255edf, gave the same figures to every printed digit and took 49 minutes (2931 s), with
+the same runs taking longer on the shared cores. Halving the settling cycles
 from 64 saved less than the extra devices of the extracted core cost: its input pair and
 loads come out as one device a finger, 166 MOS in place of 45.
 
