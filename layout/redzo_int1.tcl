@@ -108,20 +108,20 @@ horizontal metal3 $vcm_y $x $ota_vcm_x
 # VIRTUAL GROUNDS, LEFT CHANNEL
 # vgp rises to the capacitors' top bus and on to its port on the top edge, vgn falls to
 # their bottom bus and on to its port on the bottom edge.
-set vgp_x [expr {$cint_x - $gap_left + 2.0}]
-set vgn_x [expr {$cint_x - $gap_left + 5.5}]
+set left_vgp_x [expr {$cint_x - $gap_left + 2.0}]
+set left_vgn_x [expr {$cint_x - $gap_left + 5.5}]
 lassign [middle [pad $rzdac vgp]] x y
-horizontal metal2 $y $x $vgp_x
-stack $vgp_x $y metal4
+horizontal metal2 $y $x $left_vgp_x
+stack $left_vgp_x $y metal4
 lassign [middle [pad $cint vgp 0]] x cap_vgp_y
-vertical metal4 $vgp_x $y $height
-horizontal metal4 $cap_vgp_y $vgp_x $x
+vertical metal4 $left_vgp_x $y $height
+horizontal metal4 $cap_vgp_y $left_vgp_x $x
 lassign [middle [pad $rzdac vgn]] x y
-horizontal metal2 $y $x $vgn_x
-stack $vgn_x $y metal4
+horizontal metal2 $y $x $left_vgn_x
+stack $left_vgn_x $y metal4
 lassign [middle [pad $cint vgn 0]] x cap_vgn_y
-vertical metal4 $vgn_x 0 $y
-horizontal metal4 $cap_vgn_y $vgn_x $x
+vertical metal4 $left_vgn_x 0 $y
+horizontal metal4 $cap_vgn_y $left_vgn_x $x
 
 # RIGHT CHANNEL
 # From left to right: vgn, fbp, fbn and vgp verticals between the capacitors and the
@@ -156,10 +156,8 @@ foreach net {outp outn} {
 }
 pin vss metal2 0 $vss_low 1 $vss_high
 pin vdd metal2 0 $vdd_low 1 $vdd_high
-set x [expr {$cint_x - $gap_left + 2.0}]
-pin vgp metal4 [expr {$x - 0.5}] [expr {$height - 1}] [expr {$x + 0.5}] [expr {$height + 0.5}]
-set x [expr {$cint_x - $gap_left + 5.5}]
-pin vgn metal4 [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] 1
+pin vgp metal4 [expr {$left_vgp_x - 0.5}] [expr {$height - 1}] [expr {$left_vgp_x + 0.5}] [expr {$height + 0.5}]
+pin vgn metal4 [expr {$left_vgn_x - 0.5}] -0.5 [expr {$left_vgn_x + 0.5}] 1
 pin fbp metal4 [expr {$fbp_x - 0.5}] -0.5 [expr {$fbp_x + 0.5}] 1
 pin fbn metal3 [expr {$fbn_x - 0.5}] [expr {$height - 1}] [expr {$fbn_x + 0.5}] [expr {$height + 0.5}]
 lassign [middle [pad $ota ib]] x y
