@@ -16,6 +16,7 @@ sim: setup
 
 unit:
 	tclsh tests/run.tcl
+	build/venv/bin/python3 -m unittest discover -s tests -p 'test_*.py'
 
 layout: build/gds/redzo_int1.gds
 

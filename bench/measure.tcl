@@ -193,6 +193,92 @@ proc measure::error_pct {recovered applied} {
     return [expr {100.0 * abs($recovered - $applied) / abs($applied)}]
 }
 
+# Difference of two recovered inputs in % of full scale, magnitude.
+proc measure::difference_pct_fs {a_mv b_mv span_mv} {
+    foreach value [list $a_mv $b_mv $span_mv] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {$span_mv <= 0} {
+        error "full scale '$span_mv' is not positive"
+    }
+    return [expr {100.0 * abs($a_mv - $b_mv) / $span_mv}]
+}
+
+# COMPLEX ARITHMETIC
+# A complex number is a list {re im}.
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set scale [expr {$br * $br + $bi * $bi}]
+    if {$scale == 0} {
+        error "complex division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $scale}] [expr {($ai * $br - $ar * $bi) / $scale}]]
+}
+
+# An active-RC stage with v_out = a v_g, input resistor R, feedback impedance Zf and a
+# conductance rho/R more at its virtual ground has H = X / (1 + (1 + X (1 + rho)) / a)
+# with X = Zf/R. Returns X from the measured H and a.
+proc measure::feedback_ratio {h a rho} {
+    foreach value [concat $h $a [list $rho]] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set inverse [complex_divide {1.0 0.0} $a]
+    set numerator [complex_multiply $h [list [expr {1.0 + [lindex $inverse 0]}] [lindex $inverse 1]]]
+    set load [complex_multiply $h $inverse]
+    set denominator [list [expr {1.0 - (1.0 + $rho) * [lindex $load 0]}] \
+        [expr {-(1.0 + $rho) * [lindex $load 1]}]]
+    return [complex_divide $numerator $denominator]
+}
+
+# CALIBRATION
+# Index of the value of smallest magnitude; the first of a tie.
+proc measure::nearest_index {values} {
+    if {[llength $values] == 0} {
+        error "no values to choose from"
+    }
+    set best 0
+    for {set i 0} {$i < [llength $values]} {incr i} {
+        set value [lindex $values $i]
+        if {![string is double -strict $value]} {
+            error "value $i is '$value', not a number"
+        }
+        if {abs($value) < abs([lindex $values $best])} {
+            set best $i
+        }
+    }
+    return $best
+}
+
+# Worst distance in codes over pairs {found nearest}.
+proc measure::worst_steps {pairs} {
+    if {[llength $pairs] == 0} {
+        error "no landings to judge"
+    }
+    set worst 0
+    foreach pair $pairs {
+        if {[llength $pair] != 2} {
+            error "landing '$pair' is not a found and a nearest code"
+        }
+        lassign $pair found nearest
+        if {![string is integer -strict $found] || ![string is integer -strict $nearest]} {
+            error "landing '$pair' holds a code that is not an integer"
+        }
+        set worst [expr {max($worst, abs($found - $nearest))}]
+    }
+    return $worst
+}
+
 # Worst of a list of figures, by magnitude.
 proc measure::worst {values} {
     if {[llength $values] == 0} {

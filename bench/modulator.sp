@@ -24,7 +24,7 @@ vclk clk_source 0 pulse(0 {vdd} 10.5u 1n 1n {976.5625n*(1-low)-1n} 976.5625n)
 rclk clk_source clk 50
 
 * RANGE AND TRIM
-vrng rng_source 0 pwl(0 0 10u {span > 100 ? vdd : 0})
+vrng rng_source 0 pwl(0 0 10u {range160*vdd})
 rrng rng_source rng 50
 vt0 t0_source 0 pwl(0 0 10u {t0*vdd})
 rt0 t0_source trim0 50

@@ -16,12 +16,10 @@ proc environment {name} {
     return $::env($name)
 }
 
-set job [lindex $argv 0]
 set root [pwd]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
 set run_folder [environment SIGNOFF_DIR]
-set span_mv [environment SIGNOFF_SPAN]
 set vdd [environment SIGNOFF_VDD]
 set window_start [expr {$first_edge + $settle_cycles * $period}]
 set window_end [expr {$window_start + $measured_cycles * $period}]
@@ -32,11 +30,10 @@ set body [split [read $template] "\n"]
 close $template
 
 # SIMULATION
-# One ngspice run for one input and trim code. The mismatch draw is fixed by the header's seed,
-# so every run of one sample sees the same devices.
-proc simulate {name vin_mv code low} {
-    global root header netlist run_folder span_mv vdd probes time_step stop_time body
-    global period window_start window_end measured_cycles
+# One ngspice run for one input, trim code and range. The mismatch draw is fixed by the
+# header's seed, so every run of one sample sees the same devices.
+proc prepare {name vin_mv code low span_mv} {
+    global root header netlist run_folder time_step stop_time body probes
     set folder [file join $run_folder $name]
     file mkdir $folder
     set init [open [file join $folder .spiceinit] w]
@@ -52,7 +49,7 @@ proc simulate {name vin_mv code low} {
     for {set i 0} {$i < 6} {incr i} {
         lappend bits "t$i=[expr {($code >> $i) & 1}]"
     }
-    puts $deck ".param vin=[expr {$vin_mv / 1000.0}] low=$low [join $bits { }]"
+    puts $deck ".param vin=[expr {$vin_mv / 1000.0}] low=$low range160=[expr {$span_mv > 100}] [join $bits { }]"
     foreach line [lrange $body 1 end] {
         if {[string trim $line] ne ".end"} {
             puts $deck $line
@@ -67,13 +64,50 @@ proc simulate {name vin_mv code low} {
     puts $deck ".endc"
     puts $deck ".end"
     close $deck
+    return $folder
+}
 
-    set started [clock milliseconds]
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    if {$status != 0} {
-        error "ngspice failed in $folder: $message"
+# Runs are {name vin_mv code low span_mv}. They go in parallel, one ngspice thread each.
+proc simulate_all {runs} {
+    global run_folder
+    set script ""
+    set folders {}
+    foreach run $runs {
+        set folder [prepare {*}$run]
+        lappend folders $folder
+        append script "(cd '$folder' && start=\$(date +%s%N) && ngspice -b run.sp > run.log 2>&1;\
+            echo \$? > status; echo \$(( (\$(date +%s%N) - start) / 1000000 )) > milliseconds) &\n"
     }
+    append script "wait\n"
+    exec sh -c $script
+    set results {}
+    foreach run $runs folder $folders {
+        lappend results [collect $folder {*}$run]
+    }
+    return $results
+}
+
+proc simulate {name vin_mv code low span_mv} {
+    return [lindex [simulate_all [list [list $name $vin_mv $code $low $span_mv]]] 0]
+}
+
+proc read_word {path} {
+    if {![file exists $path]} {
+        return ""
+    }
+    set handle [open $path r]
+    set word [string trim [read $handle]]
+    close $handle
+    return $word
+}
+
+proc collect {folder name vin_mv code low span_mv} {
+    global stop_time period window_start window_end measured_cycles vdd
+    set status [read_word [file join $folder status]]
+    if {$status ne "0"} {
+        error "ngspice failed in $folder (exit '$status')"
+    }
+    set seconds [expr {[read_word [file join $folder milliseconds]] / 1000.0}]
     set log [open [file join $folder run.log] r]
     foreach line [split [read $log] "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)} $line]} {
@@ -125,9 +159,9 @@ proc offset_mv {run injected_mv} {
     return [expr {[dict get $run recovered_mv] - [dict get $run applied_mv] + $injected_mv}]
 }
 
-proc trim {low injected_mv} {
+proc trim {low injected_mv span_mv} {
     global lsb_mv
-    set raw [simulate raw $injected_mv 32 $low]
+    set raw [simulate raw $injected_mv 32 $low $span_mv]
     set offset [offset_mv $raw $injected_mv]
     set code [measure::trim_code $offset $lsb_mv]
     set runs [list $raw]
@@ -137,7 +171,7 @@ proc trim {low injected_mv} {
         set trimmed $raw
         puts "run trimmed: code 32, the raw run stands"
     } else {
-        set trimmed [simulate trimmed $injected_mv $code $low]
+        set trimmed [simulate trimmed $injected_mv $code $low $span_mv]
         lappend runs $trimmed
     }
     set residual [offset_mv $trimmed $injected_mv]
@@ -147,7 +181,7 @@ proc trim {low injected_mv} {
     # calibration's last bit would.
     set neighbour [measure::neighbour_code $code $residual $lsb_mv]
     if {$neighbour ne ""} {
-        set other [simulate neighbour $injected_mv $neighbour $low]
+        set other [simulate neighbour $injected_mv $neighbour $low $span_mv]
         lappend runs $other
         set other_residual [offset_mv $other $injected_mv]
         if {[measure::smaller $residual $other_residual]} {
@@ -158,16 +192,18 @@ proc trim {low injected_mv} {
     figure offset_raw_mv $offset
     figure trim_code $code
     figure offset_trimmed_mv [expr {abs($residual)}]
-    return [list $code $runs]
+    return [list $code $runs $raw]
 }
 
 # DC POINTS
-# Each fraction of full scale after trim; prints the worst relative error.
-proc points {code fractions low runs} {
-    global span_mv
-    set errors {}
+# Each fraction of full scale after trim, all in parallel; prints the worst relative error.
+proc points {code fractions low span_mv runs} {
+    set batch {}
     foreach fraction $fractions {
-        set result [simulate "point_$fraction" [expr {$fraction * $span_mv}] $code $low]
+        lappend batch [list "point_$fraction" [expr {$fraction * $span_mv}] $code $low $span_mv]
+    }
+    set errors {}
+    foreach result [simulate_all $batch] {
         lappend runs $result
         lappend errors [measure::error_pct [dict get $result recovered_mv] [dict get $result applied_mv]]
     }
@@ -203,6 +239,12 @@ set jobs {
     fullscale {0.5 {40 0.0 160 0.0} {1.0 -1.0} error_pct}
     duty {0.499 {40 0.0 160 0.0} {0.5 -0.5} error_pct}
 }
+# The model bench sources this file for its procedures and runs no job.
+if {[info script] ne $::argv0} {
+    return
+}
+set job [lindex $argv 0]
+set span_mv [environment SIGNOFF_SPAN]
 if {![dict exists $jobs $job]} {
     error "unknown job '$job': [join [dict keys $jobs] {, }]"
 }
@@ -210,9 +252,9 @@ lassign [dict get $jobs $job] low offsets fractions error_name
 if {![dict exists $offsets $span_mv]} {
     error "no bridge offset for the $span_mv mV range"
 }
-lassign [trim $low [dict get $offsets $span_mv]] code runs
+lassign [trim $low [dict get $offsets $span_mv] $span_mv] code runs
 if {[llength $fractions] > 0} {
-    lassign [points $code $fractions $low $runs] worst runs
+    lassign [points $code $fractions $low $span_mv $runs] worst runs
     figure $error_name $worst
 }
 peaks $runs

@@ -45,6 +45,9 @@ bkt kt 0 v=sqrt(4*1.380649e-23*(temper+273.15))
 .options klu=0
 .control
 noise v(v1p,v1n) vin dec 20 10 1k
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let noise_uvrms = inoise_total*1e6
 echo "noise_uvrms = $&noise_uvrms"

@@ -163,6 +163,11 @@ foreach range 160 40
   echo "pm_deg = $&pm_deg"
   echo "cm_pm_deg = $&cm_pm_deg"
   echo "loop crossings $&fdm_mhz MHz differential, $&fcm_mhz MHz common mode"
+  if $range = 160
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ota1_loop.txt tdm_db tdm_ph
+  end
 end
 .endc
 .end

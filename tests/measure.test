@@ -175,4 +175,75 @@ test wave-column {asking for a column the file lacks fails} -body {
     measure::column [dict create time {0 1}] v(dout)
 } -returnCodes error -match glob -result "waveform has no column v(dout)*"
 
+# MODEL AGAINST TRANSISTORS
+test difference-pct-fs {0.8 mV apart on 160 mV is 0.5%, either order} -body {
+    list [near [measure::difference_pct_fs 80.0 80.8 160] 0.5 1e-9] \
+        [near [measure::difference_pct_fs 80.8 80.0 160] 0.5 1e-9] \
+        [near [measure::difference_pct_fs -40.0 -40.2 40] 0.5 1e-9]
+} -result {1 1 1}
+
+test difference-garbled {a recovered input that is not a number fails} -body {
+    measure::difference_pct_fs 80.0 {} 160
+} -returnCodes error -result "'' is not a number"
+
+test difference-no-span {a zero full scale fails} -body {
+    measure::difference_pct_fs 80.0 80.1 0
+} -returnCodes error -result "full scale '0' is not positive"
+
+test feedback-ratio {X = Zf/R recovered from H and a: H = X / (1 + (1 + 1.5 X) / a)} -body {
+    set x {0.3 -1.6}
+    set a {1000.0 -5000.0}
+    # forward: H = X a / (a + 1 + 1.5 X)
+    set denominator [list [expr {1000.0 + 1.0 + 1.5 * 0.3}] [expr {-5000.0 + 1.5 * -1.6}]]
+    set h [measure::complex_divide [measure::complex_multiply $x $a] $denominator]
+    lassign [measure::feedback_ratio $h $a 0.5] re im
+    list [near $re 0.3 1e-12] [near $im -1.6 1e-12]
+} -result {1 1}
+
+test feedback-ratio-gain-sign {an amplifier gain of the wrong sign gives another X} -body {
+    set h {0.0 -1.6}
+    lassign [measure::feedback_ratio $h {-200.0 0.0} 0.5] re1 im1
+    lassign [measure::feedback_ratio $h {200.0 0.0} 0.5] re2 im2
+    expr {abs($re1 - $re2) + abs($im1 - $im2) > 0.01}
+} -result 1
+
+test feedback-ratio-garbled {a missing part fails} -body {
+    measure::feedback_ratio {0.1 x} {100 0} 0.5
+} -returnCodes error -result "'x' is not a number"
+
+# CALIBRATION
+test nearest-index {the value of smallest magnitude, wherever it stands} -body {
+    list [measure::nearest_index {0.3 -0.1 0.2}] [measure::nearest_index {-0.1 0.3 0.2}] \
+        [measure::nearest_index {0.3 0.2 -0.1}]
+} -result {1 0 2}
+
+test nearest-index-tie {a tie keeps the first} -body {
+    measure::nearest_index {0.2 -0.1 0.1}
+} -result 1
+
+test nearest-index-empty {no values fails} -body {
+    measure::nearest_index {}
+} -returnCodes error -result "no values to choose from"
+
+test nearest-index-garbled {a value that is not a number fails} -body {
+    measure::nearest_index {0.1 abc}
+} -returnCodes error -result "value 1 is 'abc', not a number"
+
+test worst-steps {the largest distance, in either direction and order} -body {
+    list [measure::worst_steps {{32 32} {30 32} {36 35}}] [measure::worst_steps {{36 35} {32 32} {30 32}}] \
+        [measure::worst_steps {{0 0}}]
+} -result {2 2 0}
+
+test worst-steps-empty {no landings fails} -body {
+    measure::worst_steps {}
+} -returnCodes error -result "no landings to judge"
+
+test worst-steps-garbled {a code that is not an integer fails} -body {
+    measure::worst_steps {{32 32} {3.5 32}}
+} -returnCodes error -result "landing '3.5 32' holds a code that is not an integer"
+
+test worst-steps-short {a landing without its nearest code fails} -body {
+    measure::worst_steps {{32}}
+} -returnCodes error -result "landing '32' is not a found and a nearest code"
+
 cleanupTests

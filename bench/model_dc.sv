@@ -1,0 +1,54 @@
+// Model at one DC input: prints the bits of the measured window and the peak swings.
+`timescale 1ns / 1ps
+
+module model_dc;
+
+    `include "parameters.svh"
+
+    localparam real PERIOD = 976.5625;     // ns
+
+    logic clk = 1'b0;
+    real vin = 0.0;
+    logic rng = 1'b1;
+    logic [5:0] trim = 6'd32;
+    logic dout;
+    integer code = 32, range_160 = 1, settle = 32, cycles = 256, edge_index = 0;
+    real peak1 = 0.0, peak2 = 0.0;
+    string bits = "";
+
+    redzo_mod #(`REDZO_PARAMETERS) dut (.clk(clk), .vin(vin), .rng(rng), .trim(trim), .dout(dout));
+
+    initial begin
+        if (!$value$plusargs("vin=%f", vin) || !$value$plusargs("code=%d", code)
+                || !$value$plusargs("range_160=%d", range_160)) begin
+            $display("Error: model_dc needs +vin, +code and +range_160");
+            $fatal(1);
+        end
+        void'($value$plusargs("settle=%d", settle));
+        void'($value$plusargs("cycles=%d", cycles));
+        trim = code;
+        rng = range_160;
+        forever begin
+            #(PERIOD / 2.0) clk = 1'b1;
+            #(PERIOD / 2.0) clk = 1'b0;
+        end
+    end
+
+    // WINDOW
+    // The bit decided at rising edge n is read at the falling edge after it, as the
+    // transistor bench reads it half a period after the edge.
+    always @(negedge clk) begin
+        if (edge_index >= settle) begin
+            bits = {bits, dout ? "1" : "0"};
+            if ((dut.v1 < 0.0 ? -dut.v1 : dut.v1) > peak1) peak1 = dut.v1 < 0.0 ? -dut.v1 : dut.v1;
+            if ((dut.v2 < 0.0 ? -dut.v2 : dut.v2) > peak2) peak2 = dut.v2 < 0.0 ? -dut.v2 : dut.v2;
+        end
+        edge_index = edge_index + 1;
+        if (edge_index == settle + cycles) begin
+            $display("bits %s", bits);
+            $display("peaks %g %g", peak1, peak2);
+            $finish;
+        end
+    end
+
+endmodule
