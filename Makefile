@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup sim test unit signoff layout crossings clean
+.PHONY: all setup sim test unit signoff layout crossings plots clean
 
 all: test
 
@@ -31,6 +31,16 @@ doc/redzo_int1.png: build/gds/redzo_int1.gds layout/png.py
 # Each block's shortest bench at the crossings of the specification's ranges; outside CI.
 crossings: setup
 	tclsh bench/crossings.tcl
+
+# Datasheet curves from the typical runs. The model run goes last: a model run at another
+# span would replace the 160 mV run folder that the transfer curve reads.
+plots: setup
+	signoff sim signoff/redzo.toml ota1 --corner tt
+	signoff sim signoff/redzo.toml noise --corner tt --at span=160
+	signoff sim signoff/redzo.toml model_sndr --corner tt
+	signoff sim signoff/redzo.toml function --corner tt --at span=160
+	signoff sim signoff/redzo.toml model --corner tt --at span=160
+	build/venv/bin/python3 doc/plots.py build/signoff doc
 
 signoff: layout
 	@cat signoff/pending

@@ -108,8 +108,13 @@ proc block_parameters {log} {
     dict set p TAUZ [expr {$x2r / ($omega * abs($x2i))}]
     dict set p GAIN1 $gain1
     dict set p GAIN2 $gain2
-    dict set p LIMIT1 [expr {min(abs([lindex $read(limit1) 0]), abs([lindex $read(limit1) 1]))}]
-    dict set p LIMIT2 [expr {min(abs([lindex $read(limit2) 0]), abs([lindex $read(limit2) 1]))}]
+    foreach stage {1 2} {
+        lassign $read(limit$stage) low high
+        if {$low >= 0 || $high <= 0} {
+            error "integrator $stage limits $low and $high do not lie on both sides of zero"
+        }
+        dict set p LIMIT$stage [expr {min(-$low, $high)}]
+    }
     return $p
 }
 
@@ -273,6 +278,11 @@ proc job_sndr {} {
     puts $deck [join [lrange $body 1 end] "\n"]
     close $deck
     set log [run_command $folder run.log ngspice -b run.sp]
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "the noise run reported '$line'"
+        }
+    }
     if {![regexp -line {^noise_uvrms = (\S+)$} $log -> noise_uvrms]
             || ![string is double -strict $noise_uvrms]} {
         error "the noise run printed no noise_uvrms"

@@ -142,9 +142,35 @@ if $lost = 1
   echo "Error: an operating point of copy A failed"
 end
 
+* FIRST OUTPUT LIMIT AND BALANCE POINT
+* The limit is the output at which the amplifier's incremental gain |dv/dvg| has fallen to
+* a tenth of its peak. The 50 Mohm paths give the first integrator a DC gain of 1250 and
+* both together about 9e4, hence two sweeps: the second, and the .ac, sit at the input
+* where v1 crosses zero, so an offset of the first integrator cannot saturate the second.
+* The first sweep reaches both limits with 1 mV of offset to spare. 91 and 61 points keep
+* the run to about a minute and a half with the extracted core.
+dc vinpb -2.7m 2.7m 60u
+let v1 = v(v1p) - v(v1n)
+let vg1 = v(vgpb) - v(vgnb)
+let a1inc = abs(deriv(v1) / deriv(vg1))
+let threshold1 = vecmax(a1inc) / 10
+meas dc low1 when a1inc=threshold1 cross=1
+meas dc high1 when a1inc=threshold1 cross=last
+meas dc limit1low find v1 at=low1
+meas dc limit1high find v1 at=high1
+meas dc balance when v1=0
+echo "limit1 $&limit1low $&limit1high"
+echo "balance $&balance"
+set balance = "$&balance"
+let start = balance - 27u
+let stop = balance + 27u
+set start = "$&start"
+set stop = "$&stop"
+alter @vinpb[dc] = $balance
+
 * TRANSFER AT 100 KHZ, AMPLIFIER GAIN AT 10 HZ
-* Points at 10 Hz to 100 kHz by decades. a = v(out)/v(vg) at 100 kHz lets the bench take the
-* amplifiers' finite gain out of the transfers.
+* Points at 10 Hz to 100 kHz by decades. a = v(out)/v(vg) at 100 kHz lets the bench take
+* the amplifiers' finite gain out of the transfers.
 ac dec 1 10 100k
 let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)
@@ -166,22 +192,8 @@ let gain1 = mag(a1[0])
 let gain2 = mag(a2[0])
 echo "transfer $&h1r $&h1i $&h2r $&h2i $&a1r $&a1i $&a2r $&a2i $&gain1 $&gain2"
 
-* OUTPUT LIMITS
-* The limit is the output at which the amplifier's incremental gain |dv/dvg| has fallen to
-* a tenth of its peak. The 50 Mohm paths give the first integrator a DC gain of 1250 and
-* both together about 9e4, hence the two sweeps. 61 points each keep the run
-* to about a minute with the extracted core; they read the limit to about 0.1 V.
-dc vinpb -1.8m 1.8m 60u
-let v1 = v(v1p) - v(v1n)
-let vg1 = v(vgpb) - v(vgnb)
-let a1inc = abs(deriv(v1) / deriv(vg1))
-let threshold1 = vecmax(a1inc) / 10
-meas dc low1 when a1inc=threshold1 cross=1
-meas dc high1 when a1inc=threshold1 cross=last
-meas dc limit1low find v1 at=low1
-meas dc limit1high find v1 at=high1
-echo "limit1 $&limit1low $&limit1high"
-dc vinpb -27u 27u 0.9u
+* SECOND OUTPUT LIMIT
+dc vinpb $start $stop 0.9u
 let v2 = v(v2p) - v(v2n)
 let vg2 = v(xint2b.vg2p) - v(xint2b.vg2n)
 let a2inc = abs(deriv(v2) / deriv(vg2))

@@ -45,6 +45,7 @@ bkt kt 0 v=sqrt(4*1.380649e-23*(temper+273.15))
 .options klu=0
 .control
 noise v(v1p,v1n) vin dec 20 10 1k
+setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise_density.txt inoise_spectrum

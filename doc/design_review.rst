@@ -157,3 +157,60 @@ made on 2026-12-25.
      - fullscale bench at ss and ff
      - Met. fullscale_error 0.22% at worst (ff, ±160 mV). Peak |v1| 0.84 V differential
        at full scale (ff, ±160 mV).
+   * - 18
+     - The model's parameters had no output limit, so an OTA1 that clips at full scale
+       would still give the model a clean SNDR.
+     - sndr and model_agreement blind to clipping.
+     - The model clips each integrator where its amplifier's incremental gain has fallen
+       to a tenth, read from DC sweeps in the block run, and the model bench runs +Vfs on
+       transistors and model and prints both peak swings.
+     - model bench, both ranges
+     - Met. Limits 1.46 V and 1.58 V differential. At +Vfs on ±160 mV the transistors
+       swing 0.32 V (v1) and 0.23 V (v2), the model 0.34 V and 0.20 V, and the recovered
+       inputs differ by 0.03% of full scale (0.09% on ±40 mV).
+   * - 19
+     - A model offset typed in would let the search on the model see another offset than
+       the transistors have.
+     - calibration judged on the wrong offset.
+     - The model's offset is the transistor modulator's own at code 32 at the same corner,
+       read from a shorted-input run in the model and calibration benches.
+     - model and calibration benches
+     - Met. -0.024 mV on ±160 mV and below 1 nV on ±40 mV at tt.
+   * - 20
+     - A trim-step fault that the model copies (the MSB group one unit short) leaves
+       model_agreement and calibration met.
+     - The circuit fault that must move a model figure is never caught.
+     - The fault swaps the trim DAC's steering gates, so the step that the block run
+       reads turns negative and the search walks away from the nearest code.
+     - [[fault]] tests/faults/trim_steering_swapped.patch, fails spec:calibration
+     - FAULT_MODEL_RESULT
+   * - 21
+     - A count window one cycle short moves the triangular count by at most 1 against
+       thresholds of 2,623 and 10,491, so no decision changes.
+     - The logic fault is never caught.
+     - The logic fault swaps the two ranges' thresholds, so the ±160 mV range keeps a bit
+       up to a residual of 0.5 mV and a -0.1 mV offset lands two codes off.
+     - [[fault]] tests/faults/cal_thresholds_swapped.patch, fails spec:calibration
+     - FAULT_LOGIC_RESULT
+   * - 22
+     - The stock flow loads a derate file only if the platform has one, and sky130hd has
+       none, so slack is judged without the 5% derate.
+     - The four slack rows judged on an easier bar.
+     - flow/redzo_cal.sdc sets ``set_timing_derate -early 0.95 -late 1.05``; the flow bench
+       reads the derate back from the timing session that reports the slacks and fails if
+       it is missing or weaker.
+     - flow bench and its unit tests
+     - Met. Derate 0.95 and 1.05 read back. Setup slack 386.0 ns (slow) and 387.4 ns
+       (fast), hold slack 0.865 ns (slow) and 0.196 ns (fast).
+   * - 23
+     - The new measurements had no tests, and a parser that defaults to zero would pass
+       flow_antenna with a missing report. A model bench that ran both ranges each time
+       would double its transistor runs.
+     - A check that cannot run reads as passed.
+     - Unit tests of agreement_pct_fs, the block-run parser, the landings and
+       worst_steps, sndr_db, unknown_outputs and the flow's reports, each with a known
+       answer, unequal values in both orders and missing or garbled input. The model
+       bench runs only the range of $SIGNOFF_SPAN.
+     - ``make unit``
+     - UNIT_RESULT
+

@@ -121,3 +121,33 @@ Benches
   9b34628, extracted). Code 42 would have left about 0.04 mV. The trim now also runs the
   neighbouring code when the residual exceeds half a step and keeps the smaller residual,
   as the calibration's last bit would.
+
+Model and calibration logic
+---------------------------
+
+- **Zero read 36% high.** The first block run read v2/v1 of the second integrator at
+  10 kHz and took Rz/R2 from its real part: 0.42 against 0.305. The 50 MΩ resistors that
+  give the open integrators their operating point add a real part of |Zc|²/50 MΩ to the
+  feedback impedance (79 kΩ at 10 kHz), and OTA2's finite gain adds more. The bench now
+  reads both transfers at 100 kHz, where the 50 MΩ paths add under 0.4%, and takes the
+  amplifiers' gain out of each with v(out)/v(vg) from the same .ac run. TAUZ is 1.726 µs
+  and TAU2 5.649 µs at tt (model bench, extracted).
+- **Search rounding the wrong way.** The first calibration logic kept a bit when the
+  count was above minus the threshold, which is right if a higher code lowers the offset.
+  The block run showed the opposite (code 0 at -8.16 mV, code 63 near +7.9 mV), so that
+  search would land up to a code away from the nearest one and round away from it. The
+  bit is now kept while the count is below the threshold. The calibration bench then
+  landed within one code on all 150 landings, on the nearest code in 148.
+- **Output-limit sweeps.** DC sweeps of 201 points per integrator took 3.5 minutes with
+  the extracted core. 61 points read the same limits to 1 mV (1.463 V and 1.577 V) in
+  about a minute.
+
+Listed misses
+-------------
+
+- **test_white_noise_in_band** (tests/test_spectrum.py) expects one record of 2^16
+  samples with white noise to read its SNDR within 1.5 dB of the value computed from the
+  rms. The band then holds 64 bins, about 16 of them independent under the window, so the
+  figure spreads by 1.3 dB (one sigma over seeds 0 to 199), and seed 1 reads 1.7 dB low.
+  The case stays in as an expected failure. The average of 64 records reads within 0.5 dB
+  (test_white_noise_in_band_average), and the model's sndr run uses 2^18 samples.

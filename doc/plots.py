@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt"
 SPAN_MV = 160
 SWEEP_POINTS = 81
+FUNCTION_POINTS = 4             # -0.75, -0.5, +0.5, +0.75 of full scale
 MEASURED_CYCLES = 256
 BAND_HZ = 1000.0
 SIZE = (6.4, 4.0)
@@ -30,7 +31,7 @@ def run_folder(build, bench, span):
     found = sorted(p for p in parent.glob(f"{CORNER}*") if p.is_dir() and re.fullmatch(name, p.name))
     where = f" --at span={SPAN_MV}" if span else ""
     if not found:
-        raise PlotError(f"no {bench} run at {CORNER}{' on the 160 mV range' if span else ''} under {parent}; "
+        raise PlotError(f"no {bench} run at {CORNER}{f' on the {SPAN_MV} mV range' if span else ''} under {parent}; "
                         f"run: signoff sim signoff/redzo.toml {bench} --corner {CORNER}{where}")
     if len(found) > 1:
         raise PlotError(f"more than one {bench} run folder: {', '.join(p.name for p in found)}")
@@ -129,13 +130,16 @@ def transistor_points(build):
         if line.startswith("run point_"):
             match = POINT.fullmatch(line.strip())
             try:
-                points.append((float(match.group(2)), float(match.group(1))))
+                point = (float(match.group(2)), float(match.group(1)))
             except (AttributeError, ValueError):
                 raise PlotError(f"{log}: garbled point line {line.strip()[:80]!r}")
-    if not points:
-        raise PlotError(f"{log} has no point lines")
+            if not all(np.isfinite(point)):
+                raise PlotError(f"{log}: point line {line.strip()[:80]!r} is not finite")
+            points.append(point)
+    if len(points) != FUNCTION_POINTS:
+        raise PlotError(f"{log} has {len(points)} point lines, not {FUNCTION_POINTS}")
     code = figure(text, "trim_code", log)
-    if code != int(code) or not 0 <= code <= 63:
+    if not np.isfinite(code) or code != int(code) or not 0 <= code <= 63:
         raise PlotError(f"{log}: trim code {code} is not 0 to 63")
     applied, recovered = np.array(points).T
     return applied, recovered, int(code)

@@ -60,6 +60,10 @@ test blocks-dac-level {Vdac is a quarter of the pulse swing} -body {
     list [near [dac_level $p 160] 0.2 1e-9] [near [dac_level $p 40] 0.049 1e-9]
 } -result {1 1}
 
+test blocks-limits-one-side {two limits on one side of zero fail} -body {
+    block_parameters [regsub -line {^limit1 .*$} [blocks_log] "limit1 -1.46 -1.46"]
+} -returnCodes error -result "integrator 1 limits -1.46 and -1.46 do not lie on both sides of zero"
+
 test blocks-missing-line {a missing limit line fails} -body {
     block_parameters [regsub -line {^limit2 .*$} [blocks_log] ""]
 } -returnCodes error -result "block run printed no 'limit2' line"

@@ -5,13 +5,22 @@ strain transmitters. A second-order continuous-time delta-sigma modulator at 1.0
 converts the bridge's differential output over a 1 kHz band on two ranges, ±40 mV and
 ±160 mV. The first integrator takes its feedback from a return-to-zero 1-bit DAC, so every
 bit has one rising and one falling DAC edge and edge asymmetry becomes a fixed gain term.
-A 6-bit current-steering trim DAC at the first virtual ground cancels the input offset.
+A 6-bit current-steering trim DAC at the first virtual ground cancels the input offset,
+and a calibration block in SystemVerilog sets its code on each range by a binary search
+over shorted inputs. A real-number SystemVerilog model of the modulator, with parameters
+from block simulations at the same corner, carries the records too long for transistors:
+the calibration and the spectrum. doc/datasheet.rst is the datasheet.
 
 Every block is a transistor circuit on the sky130A kit, simulated in ngspice. The first
 integrator (OTA1, the input resistors, the integrating capacitors, the RZ DAC switches and
 their drivers, and the unit resistor array) is drawn in Magic from the kit's device
 generators, and every bench that holds it simulates its extracted netlist. The other blocks
-are schematics with junction areas and estimated wire loads.
+are schematics with junction areas and estimated wire loads. The calibration logic goes
+through the kit's stock OpenROAD flow on sky130_fd_sc_hd.
+
+`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list in `signoff/pending`, which `make test` prints first.
 
 ```
  bridge                 vgp/vgn                  v1                  v2
@@ -19,8 +28,9 @@ are schematics with junction areas and estimated wire loads.
  inn ──Rin 40k──┤ Cint 23.6p└──fb─────┤   C2 + Rz    │        ▲            │
                 │                                    │       clkc     [RZ control]◄── clk, rng
  trim[5:0]──►[trim DAC]    [RZ DAC: Rdac pair per range, switches to refp/refn/vcm]◄─┘
-                │                  ▲
-              [bias]◄── vcm    refp, refn, vcm
+       ▲        │                  ▲
+       │      [bias]◄── vcm    refp, refn, vcm
+ [redzo_cal]◄── dout, clk; zero ──► input multiplexer (on chip, not in the IP)
 ```
 
 ## Results
@@ -101,18 +111,18 @@ amplifier nets that the ota1 bench probes (xota_tail, xota_cmctl) are labelled t
 ## Use
 
 The commands below do all the set-up on a fresh Debian machine with the sky130A kit,
-ngspice, Magic, netgen, KLayout and `signoff` installed:
+ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its flow scripts and
+`signoff` installed. `.ci/setup` makes a Python environment in build/venv with numpy (the
+spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Runs the modulator at typical on both ranges: the trim, then -0.75, -0.5, +0.5 and +0.75 of full scale, printing each run's density and recovered input. |
 | `make layout` | Draws the first integrator into build/gds/redzo_int1.gds. |
-| `make test` | Runs the unit tests of the bench measurements, draws the core, then runs `signoff run` on each configuration in `signoff/`. |
+| `make unit` | Runs the unit tests of the bench measurements, the decks' arithmetic, the logic benches' report readers and the spectrum. |
+| `make test` | Runs `make unit`, draws the core, then runs `signoff run` on each configuration in `signoff/`. |
+| `make plots` | Runs the ota1, noise, model_sndr, function and model benches at tt and draws the datasheet's curves into doc/ (doc/plots.py). |
 | `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the fullscale job at two, written to doc/crossings.rst. |
-
-`signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last
-line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-the list in `signoff/pending`, which `make test` prints first.
 
 ## Ports
 
@@ -131,14 +141,16 @@ duty cycle. A clock low for 49% of the period reads a 20 mV input 2% high. The 0
 tolerance costs 0.2% of gain, which takes the gain budget from 0.7% to 0.9% on both
 ranges. The duty bench runs the modulator with CLK low for 49.9% of the period.
 
-The input-referred offset is cancelled by the trim code, found from the density with
-shorted inputs: code = 32 - round(offset / 0.25 mV). The step is 0.251 to 0.258 mV over the
-corners, so where the trimmed residual exceeds half a step the benches also run the
-neighbouring code on the residual's side and keep the smaller residual. The trim DAC's
-unit sources carry 3 nA, and its gate loop settles it after power-up. When the modulator's
-measured window opens, 41.75 µs after the supply ramp starts, its output at code 63 is
-within 0.18% of its operating point at every corner (trim bench, schematic). The
-offset-calibration logic that will search the code on chip is not built yet.
+On chip the trim code comes from the calibration block (rtl/redzo_cal.sv), which searches
+each range's code over shorted inputs in 49,536 clock cycles (48.4 ms); doc/datasheet.rst
+gives the procedure. The transistor benches cannot run that long, so they take the code
+from the density with shorted inputs: code = 32 - round(offset / 0.25 mV). The step is
+0.251 to 0.258 mV over the corners, so where the trimmed residual exceeds half a step the
+benches also run the neighbouring code on the residual's side and keep the smaller
+residual, as the search's last bit would. The trim DAC's unit sources carry 3 nA, and its
+gate loop settles it after power-up. When the modulator's measured window opens, 41.75 µs
+after the supply ramp starts, its output at code 63 is within 0.18% of its operating point
+at every corner (trim bench, schematic).
 
 ## Benches
 
@@ -164,6 +176,11 @@ the run folders' file times, to the second.
 | function | trim, then -0.75, -0.5, +0.5, +0.75 of Vfs | tt, 2 ranges | 1827 s |
 | fullscale | trim, then +Vfs and -Vfs | ss and ff, 2 ranges | 2509 s |
 | duty | as modulator with CLK low for 49.9% | tt, 2 ranges | 940 s |
+| model | block run for the model's parameters; trim, then ±Vfs/2 and +Vfs on transistors and on the model | tt, 2 ranges | T_MODEL |
+| model_sndr | block run and .noise, then a full-scale sine of 2^18 cycles on the model and its spectrum | tt | T_SNDR |
+| calibration | block run and both ranges' offsets at code 32 on transistors, then the search in cocotb on the model, 75 calibrations | tt | T_CAL |
+| reset | Icarus reset test of the calibration logic | once | T_RESET |
+| flow | stock OpenROAD flow on the calibration logic, then timing at each corner | once | T_FLOW |
 
 A modulator transient covers a 10 µs supply ramp, 32 settling cycles and 256 measured
 cycles. With the extracted core it takes about 105 s alone and 160 to 200 s with eight
@@ -174,11 +191,14 @@ the same runs taking longer on the shared cores. Halving the settling cycles
 from 64 saved less than the extra devices of the extracted core cost: its input pair and
 loads come out as one device a finger, 166 MOS in place of 45.
 
-Two planted faults run in CI, each a patch applied to a copy of the project. In
-signoff/redzo.toml, tests/faults/trim_fixed_unit_swapped.patch steers the trim DAC's fixed
-unit to the wrong side, and trim_zero catches it (0.25 mV at code 32). In
-signoff/redzo_int1.toml, tests/faults/rdac40_unit_bypassed.patch leaves one Rdac40 unit out
-of its chain in the layout script, and lvs catches it after `make layout`.
+Four planted faults run in CI, each a patch applied to a copy of the project:
+
+| Patch | Kind | What it does | Caught by |
+|---|---|---|---|
+| tests/faults/trim_fixed_unit_swapped.patch | circuit | steers the trim DAC's fixed unit to the wrong side | trim_zero (0.25 mV at code 32) |
+| tests/faults/trim_steering_swapped.patch | circuit, moves a model figure | swaps the trim DAC's steering gates, so the step that the model reads turns negative | calibration (FAULT_MODEL) |
+| tests/faults/cal_thresholds_swapped.patch | logic | swaps the two ranges' count thresholds | calibration (FAULT_LOGIC) |
+| tests/faults/rdac40_unit_bypassed.patch | layout | leaves one Rdac40 unit out of its chain in the layout script | lvs of signoff/redzo_int1.toml, after `make layout` |
 
 The crossings of `make crossings` (doc/crossings.rst) are the supply, temperature and
 process corners that CI does not run: ss at -40 °C and 1.9 V, ff at 85 °C and 1.7 V, ss
@@ -192,8 +212,11 @@ the crossings was met.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, redzo_mod is the top |
+| rtl/ | the calibration logic |
+| model/ | the real-number model of the modulator |
+| flow/ | the OpenROAD flow's configuration and the calibration logic's constraints |
 | layout/ | the Magic script of the drawn core and one script a part; png.py draws its picture |
-| bench/ | ngspice decks, the modulator runner `modulator.tcl` and its measurements `measure.tcl`, the crossings runner and its configuration |
+| bench/ | ngspice decks, the modulator runner `modulator.tcl` and its measurements `measure.tcl`, the model runner `model.tcl` with its block deck and testbench tops, the cocotb calibration test, the spectrum, the reset and flow benches with their report readers `logic.tcl`, the crossings runner and its configuration |
 | signoff/ | the two configurations, the copies of the specification's limits, and `pending` |
 | tests/ | unit tests of the measurements and of the decks' arithmetic, their cases, and planted faults |
-| doc/ | design review, design failures, the crossings record, the layout picture |
+| doc/ | the datasheet and its curves (plots.py), design review, design failures, the crossings record, the layout picture |
