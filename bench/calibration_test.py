@@ -1,4 +1,4 @@
-"""Offset calibration on the model: python3 bench/calibration_test.py RUN_FOLDER ROOT."""
+# Usage: python3 bench/calibration_test.py RUN_FOLDER ROOT
 
 import os
 import sys

@@ -244,7 +244,11 @@ if {[info script] ne $::argv0} {
     return
 }
 set job [lindex $argv 0]
+# A span given on the command line arrives as 160.0.
 set span_mv [environment SIGNOFF_SPAN]
+if {[string is double -strict $span_mv] && $span_mv == round($span_mv)} {
+    set span_mv [expr {int(round($span_mv))}]
+}
 if {![dict exists $jobs $job]} {
     error "unknown job '$job': [join [dict keys $jobs] {, }]"
 }

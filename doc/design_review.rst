@@ -4,13 +4,14 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification and the
 plan and working cases by hand and with an ideal loop model. A second reading of the plan
 added two cases (11 and 12). A reading of the landed schematic design and of the revised
-plan for the drawn core added cases 13 to 17. Every finding was taken into the plan or the
+plan for the drawn core added cases 13 to 17, and a reading of the plan for the model and
+the calibration logic added cases 18 to 23. Every finding was taken into the plan or the
 design. The table gives the failing case, its severity, the fix, the test or run that
 covers it and its result. Results of cases 1 to 12 are schematic figures from the
 `signoff run` of `bash .ci/run` in a fresh clone of commit b0a1fb1. Results of cases 13
 to 17 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit 38082a8,
-with the first integrator extracted and the other blocks as schematics. Both runs were
-made on 2026-12-25.
+with the first integrator extracted and the other blocks as schematics. Results of cases
+18 to 23 come from CASES_RUN. All runs were made on 2026-12-25.
 
 .. list-table::
    :header-rows: 1

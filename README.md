@@ -42,7 +42,9 @@ extracted netlist of the drawn first integrator with the other blocks as schemat
 "schematic" means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V,
 -40 °C, res and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at
 tt. The noise figure is an estimate from .noise with the DAC held, because ngspice has no
-periodic noise analysis.
+periodic noise analysis. "Model" rows run the real-number model with parameters from the
+block run at the same corner, and "logic" rows the calibration block in Icarus or through
+the flow.
 
 | Row | Limit | Worst, where (range over the runs) | Source |
 |---|---|---|---|
@@ -62,6 +64,13 @@ periodic noise analysis.
 | offset_trimmed_mismatch | ≤ 0.3 mV | 0.15 mV, tt, 8 samples a range | extracted |
 | range_ratio | 3.96 to 4.04 | 3.992 to 4.003, tt, 16 samples, in both configurations | extracted |
 | noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.56 to 2.17) | extracted |
+| model_agreement | ≤ 0.5% of full scale | 0.061% at tt, ±160 mV (0.045 on ±40 mV) | model against extracted |
+| sndr (stretch) | ≥ 85 dB | 93.7 dB at tt, full-scale sine | model |
+| calibration | ≤ 1 step | 1 step at tt, 148 of 150 landings on the nearest code | model and logic |
+| reset_unknown | 0 | 0 | logic, Icarus |
+| flow_drc, flow_antenna | 0 | 0 and 0 | logic, OpenROAD flow |
+| setup_slack_slow, setup_slack_fast | ≥ 0 ns | 386.0 ns and 387.4 ns, 5% derate | logic, OpenROAD flow |
+| hold_slack_slow, hold_slack_fast | ≥ 0 ns | 0.865 ns and 0.196 ns, 5% derate | logic, OpenROAD flow |
 | fullscale_error (project) | ≤ 2% | 0.22% at ff, ±160 mV (0.01 to 0.22) | extracted |
 | offset_injected (project) | ≤ 0.3 mV | 0.084 mV at ss, ±40 mV (0.019 to 0.084) | extracted |
 | duty_error (project) | ≤ 2% | 0.32% at tt, ±160 mV, CLK low 49.9% | extracted |
