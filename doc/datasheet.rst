@@ -129,9 +129,250 @@ bench runs the modulator with the clock low for 49.9% of the period (duty_error 
 Performance
 -----------
 
-RESULTS_INTRO
+Every figure below comes from the ``signoff run`` of ``bash .ci/run`` in a fresh clone of
+commit 6ecb707 with an empty HOME, on 2026-12-25. It exited 0 after 3048 s, and
+signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. "Extracted" is
+the extracted netlist of the drawn first integrator with the other blocks as schematics;
+"schematic" is the block's own schematic; "model" is the real-number model with parameters
+from the block run at tt; "logic" is the calibration block in Icarus or through the stock
+OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss (1.7 V, -40 °C, resistors and capacitors
+high) and ff (1.9 V, 85 °C, low), and mismatch samples run at tt. The slow and fast timing
+corners are the flow's own (see Calibration). Every row is met.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 28 15 15
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - **Specification rows**
+     -
+     -
+     -
+     -
+   * - ota1_gain
+     - ≥ 60 dB
+     - 76.4 dB
+     - ff
+     - extracted
+   * - ota1_ugf
+     - ≥ 10 MHz
+     - 12.7 MHz
+     - ff
+     - extracted
+   * - ota1_pm
+     - ≥ 55°
+     - 64.9°
+     - ff
+     - extracted
+   * - ota1_cm_pm
+     - ≥ 55°
+     - 79.5°
+     - ss
+     - extracted
+   * - ota2_pm
+     - ≥ 55°
+     - 89.2°
+     - ff
+     - schematic
+   * - ota2_cm_pm
+     - ≥ 55°
+     - 96.0°
+     - ff
+     - schematic
+   * - bias_pm
+     - ≥ 55°
+     - 66.2°
+     - ss
+     - schematic
+   * - bias_startup
+     - ≤ 20 µs
+     - 8.7 µs
+     - ss
+     - schematic
+   * - function_typ
+     - ≤ 2%
+     - 0.13% (0.10% on ±40 mV)
+     - tt, ±160 mV
+     - extracted
+   * - supply_current
+     - ≤ 0.8 mA
+     - 0.415 mA
+     - tt, ±160 mV
+     - extracted
+   * - recovered_error
+     - ≤ 2%
+     - 0.17%
+     - ss, ±160 mV
+     - extracted
+   * - offset_trimmed
+     - ≤ 0.3 mV
+     - 0.024 mV
+     - ff, ±160 mV
+     - extracted
+   * - offset_sigma
+     - ≤ 2.5 mV
+     - 0.34 mV (sigma of 8 samples)
+     - tt, ±160 mV
+     - extracted, mismatch
+   * - offset_trimmed_mismatch
+     - ≤ 0.3 mV
+     - 0.15 mV
+     - tt, ±160 mV, sample 6
+     - extracted, mismatch
+   * - range_ratio
+     - 3.96 to 4.04
+     - 3.992 to 4.003 (16 samples)
+     - tt
+     - extracted, mismatch
+   * - noise
+     - ≤ 2.5 µVrms
+     - 2.17 µVrms
+     - ff, ±160 mV
+     - extracted, estimate from .noise
+   * - model_agreement
+     - ≤ 0.5% of full scale
+     - 0.061% (0.045% on ±40 mV)
+     - tt, ±160 mV
+     - model against extracted
+   * - sndr (stretch)
+     - ≥ 85 dB
+     - 93.7 dB, full-scale sine
+     - tt
+     - model
+   * - calibration
+     - ≤ 1 step
+     - 1 step (148 of 150 landings on the nearest code)
+     - tt
+     - model and logic
+   * - reset_unknown
+     - 0
+     - 0
+     -
+     - logic, Icarus
+   * - flow_drc
+     - 0
+     - 0
+     -
+     - logic, OpenROAD flow
+   * - flow_antenna
+     - 0
+     - 0
+     -
+     - logic, OpenROAD flow
+   * - setup_slack_slow
+     - ≥ 0 ns
+     - 386.0 ns
+     - slow, 5% derate
+     - logic, OpenROAD flow
+   * - hold_slack_slow
+     - ≥ 0 ns
+     - 0.865 ns
+     - slow, 5% derate
+     - logic, OpenROAD flow
+   * - setup_slack_fast
+     - ≥ 0 ns
+     - 387.4 ns
+     - fast, 5% derate
+     - logic, OpenROAD flow
+   * - hold_slack_fast
+     - ≥ 0 ns
+     - 0.196 ns
+     - fast, 5% derate
+     - logic, OpenROAD flow
+   * - **Project rows**
+     -
+     -
+     -
+     -
+   * - ota1_tail_margin
+     - ≥ 50 mV
+     - 188 mV
+     - ss
+     - extracted
+   * - ota2_tail_margin
+     - ≥ 50 mV
+     - 192 mV
+     - ss
+     - schematic
+   * - fullscale_error
+     - ≤ 2%
+     - 0.22%
+     - ff, ±160 mV
+     - extracted
+   * - offset_injected
+     - ≤ 0.3 mV
+     - 0.084 mV
+     - ss, ±40 mV
+     - extracted
+   * - resistor_noise
+     - 0.9 to 1.1
+     - 1.00
+     - every corner
+     - kit model
+   * - duty_error
+     - ≤ 2%
+     - 0.32%, clock low 49.9%
+     - tt, ±160 mV
+     - extracted
+   * - trim_step
+     - 0.2375 to 0.2625 mV
+     - 0.251 to 0.258 mV
+     - ss to ff
+     - schematic
+   * - trim_span_low, trim_span_high
+     - ≥ 7.5 mV
+     - 8.04 mV and 7.79 mV
+     - ss
+     - schematic
+   * - trim_zero
+     - ≤ 0.05 mV
+     - 0.0005 mV
+     - ff
+     - schematic
+   * - trim_dnl
+     - ≤ 0.2 LSB
+     - 0.123 LSB (16 samples)
+     - tt, sample 5
+     - schematic, mismatch
+   * - trim_loop_pm
+     - ≥ 55°
+     - 72.4°
+     - ff
+     - schematic
+   * - trim_startup
+     - ≤ 2%
+     - 0.18%
+     - ss
+     - schematic
+   * - comp_delay
+     - ≤ 20 ns
+     - 1.0 ns
+     - ss
+     - schematic
+   * - comp_sign
+     - 1
+     - 1
+     - tt
+     - schematic
+   * - dac_pulse
+     - ≤ 0.5 ns
+     - 0.34 ns
+     - ss
+     - schematic
+   * - dac_dead_time
+     - ≥ 0.05 ns
+     - 0.069 ns
+     - ff
+     - schematic
+   * - range_gating, dout_follow
+     - 1
+     - 1 and 1
+     - tt
+     - schematic
 
 Calibration
 -----------
@@ -172,18 +413,20 @@ the trim span (+8.0 mV and -7.75 mV), half a step past each, and a sweep from -8
      - Value
      - Source
    * - Worst distance from the nearest code (calibration row, at most 1)
-     - CAL_WORST
+     - 1 code
      - model, tt
    * - Landings on the nearest code
-     - CAL_NEAREST of 150
+     - 148 of 150
      - model, tt
    * - Trim step per code
      - 0.255 mV
      - block run, tt (extracted core)
 
-The two landings one code away both sit at a rounding boundary: their residuals are
-0.126 mV and 0.129 mV against 0.128 mV, half of the 0.255 mV step, while the thresholds
-assume 0.25 mV. The logic after the flow:
+The two landings one code away sit at a rounding boundary. There the nearest code leaves
+0.126 mV and the code found 0.128 mV or 0.129 mV, because the thresholds take half of a
+0.25 mV step and the step is 0.255 mV.
+
+The calibration logic after the stock OpenROAD flow on sky130_fd_sc_hd:
 
 .. list-table::
    :header-rows: 1
@@ -192,15 +435,15 @@ assume 0.25 mV. The logic after the flow:
    * - Figure
      - Value
    * - Cells, of which flip-flops
-     - FLOW_CELLS, 63
+     - 631, 63
    * - Cell area, die
-     - FLOW_CELL_AREA µm², FLOW_DIE µm²
+     - 5,120 µm², 12,958 µm²
    * - Routing and antenna violations
      - 0, 0
    * - Setup slack, slow and fast corner (5% derate)
-     - FLOW_SETUP
+     - 386.0 ns and 387.4 ns
    * - Hold slack, slow and fast corner (5% derate)
-     - FLOW_HOLD
+     - 0.865 ns and 0.196 ns
    * - Outputs unknown after reset (Icarus)
      - 0
 
@@ -263,8 +506,8 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
      - ±160 mV
      - ±40 mV
    * - agreement_pct_fs (±Vfs/2, at most 0.5%)
-     - AGREE160
-     - AGREE40
+     - 0.061% of full scale
+     - 0.045% of full scale
    * - Difference at +Vfs
      - 0.030% of full scale
      - 0.091% of full scale
@@ -296,20 +539,20 @@ white noise with the same in-band rms.
      - Value
      - Source
    * - Noise, 10 Hz to 1 kHz, worst corner (at most 2.5 µVrms)
-     - NOISE_WORST
+     - 2.17 µVrms at ff, ±160 mV
      - estimate from .noise, extracted core
    * - Density at 10 Hz, 100 Hz and 1 kHz
      - 237, 76.5 and 50.2 nV/√Hz
      - estimate from .noise, tt, ±160 mV
    * - SNDR over 1 kHz, full-scale sine on ±160 mV (stretch, at least 85 dB)
-     - SNDR_DB
+     - 93.7 dB
      - model, tt
 
 Area
 ----
 
 The drawn first integrator is 491.4 µm by 267.0 µm, 131,200 µm² (redzo_int1.area_um2 of
-the CI run below, extracted layout). The other blocks are not drawn yet. We estimated them
+the CI run of 6ecb707, extracted layout). The other blocks are not drawn yet. We estimated them
 by reading each schematic's device sizes (MOS gate area times three for diffusion and
 contacts, resistor bars with their pitch and heads, MIM units with their spacing) and
 scaling the sum by 1.53, the ratio of the drawn core's area to the same sum over its own
@@ -338,10 +581,10 @@ devices. The calibration logic's area is the die of its OpenROAD run.
      - 1,500
      - estimate from the schematic
    * - Calibration logic (redzo_cal)
-     - FLOW_DIE
-     - die of the flow run (cell area FLOW_CELL_AREA µm², FLOW_CELLS cells)
+     - 12,958
+     - die of the flow run (cell area 5,120 µm², 631 cells)
    * - Total
-     - TOTAL_AREA
+     - 259,800
      - about 0.26 mm²
 
 The trim DAC is the largest block after the first integrator: its 64 unit sources are
@@ -351,7 +594,7 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (doc/plots.py) from the typical runs of the ota1,
-noise, model_sndr, function and model benches PLOTS_RUN.
+noise, model_sndr, function and model benches, run with the benches of commit 6ecb707.
 
 .. figure:: ota1_loop.png
 

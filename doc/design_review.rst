@@ -11,7 +11,8 @@ covers it and its result. Results of cases 1 to 12 are schematic figures from th
 `signoff run` of `bash .ci/run` in a fresh clone of commit b0a1fb1. Results of cases 13
 to 17 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit 38082a8,
 with the first integrator extracted and the other blocks as schematics. Results of cases
-18 to 23 come from CASES_RUN. All runs were made on 2026-12-25.
+18 to 23 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit 6ecb707,
+which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +185,8 @@ with the first integrator extracted and the other blocks as schematics. Results 
      - The fault swaps the trim DAC's steering gates, so the step that the block run
        reads turns negative and the search walks away from the nearest code.
      - [[fault]] tests/faults/trim_steering_swapped.patch, fails spec:calibration
-     - FAULT_MODEL_RESULT
+     - Met. The block run reads a step of -0.255 mV, and calibration fails with 63 steps
+       (offsets at one end of the span land on the other).
    * - 21
      - A count window one cycle short moves the triangular count by at most 1 against
        thresholds of 2,623 and 10,491, so no decision changes.
@@ -192,7 +194,7 @@ with the first integrator extracted and the other blocks as schematics. Results 
      - The logic fault swaps the two ranges' thresholds, so the ±160 mV range keeps a bit
        up to a residual of 0.5 mV and a -0.1 mV offset lands two codes off.
      - [[fault]] tests/faults/cal_thresholds_swapped.patch, fails spec:calibration
-     - FAULT_LOGIC_RESULT
+     - Met. calibration fails with 2 steps on ±160 mV.
    * - 22
      - The stock flow loads a derate file only if the platform has one, and sky130hd has
        none, so slack is judged without the 5% derate.
@@ -213,5 +215,6 @@ with the first integrator extracted and the other blocks as schematics. Results 
        answer, unequal values in both orders and missing or garbled input. The model
        bench runs only the range of $SIGNOFF_SPAN.
      - ``make unit``
-     - UNIT_RESULT
+     - Met. 129 Tcl cases pass, and 48 of 49 Python cases. The 49th is a listed miss, a
+       spectrum case whose tolerance is tighter than one record's spread (doc/failures.rst).
 
