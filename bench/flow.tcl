@@ -1,14 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench logic.tcl]
 
-if {[llength $argv] == 1} {
-    set run [file normalize [lindex $argv 0]]
-} elseif {[info exists env(SIGNOFF_DIR)] && [llength $argv] == 0} {
-    set run $env(SIGNOFF_DIR)
-} else {
-    puts stderr "usage: tclsh bench/flow.tcl \[RUN_FOLDER\] (or SIGNOFF_DIR set)"
-    exit 2
-}
+set run [logic::run_folder $argv bench/flow.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"

@@ -3,6 +3,18 @@ namespace eval logic {
     variable outputs {zero 1 rng 1 trim 6 busy 1 done 1}
 }
 
+# The run folder: the one argument, or signoff's SIGNOFF_DIR when there is none.
+proc logic::run_folder {arguments script} {
+    if {[llength $arguments] == 1} {
+        return [file normalize [lindex $arguments 0]]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)] && [llength $arguments] == 0} {
+        return $::env(SIGNOFF_DIR)
+    }
+    puts stderr "usage: tclsh $script \[RUN_FOLDER\] (or SIGNOFF_DIR set)"
+    exit 2
+}
+
 proc logic::read_lines {file what} {
     if {![file isfile $file]} {
         error "no $what $file"

@@ -21,23 +21,33 @@ proc run_command {folder log args} {
 # One ngspice run of bench/model_blocks.sp at this corner; returns the model's parameters
 # in volts and seconds.
 proc blocks {} {
-    global root header netlist run_folder pi
-    set folder [file join $run_folder blocks]
-    file mkdir $folder
-    set init [open [file join $folder .spiceinit] w]
-    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-    close $init
-    set template [open [file join $root bench model_blocks.sp] r]
-    set body [split [read $template] "\n"]
-    close $template
+    return [block_parameters [run_deck blocks model_blocks.sp {}]]
+}
+
+# Runs a deck of bench/ in a folder of its own, with the header, the netlist and the extra
+# lines after its title; returns the log. An error line in the log fails.
+proc run_deck {name template extra} {
+    global root header netlist
+    set folder [spice_folder $name]
+    set handle [open [file join $root bench $template] r]
+    set body [split [read $handle] "\n"]
+    close $handle
     set deck [open [file join $folder run.sp] w]
     puts $deck [lindex $body 0]
     puts $deck ".include $header"
     puts $deck ".include $netlist"
+    foreach line $extra {
+        puts $deck $line
+    }
     puts $deck [join [lrange $body 1 end] "\n"]
     close $deck
     set log [run_command $folder run.log ngspice -b run.sp]
-    return [block_parameters $log]
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "the $name run reported '$line'"
+        }
+    }
+    return $log
 }
 
 # Reads the lines that bench/model_blocks.sp echoes. A missing or unparsable line fails.
@@ -197,11 +207,7 @@ proc job_model {} {
     # Transistors: trim, then half scale of both signs and full scale, in parallel.
     lassign [trim 0.5 0.0 $span_mv] code runs raw
     set fractions {0.5 -0.5 1.0}
-    set batch {}
-    foreach fraction $fractions {
-        lappend batch [list "point_$fraction" [expr {$fraction * $span_mv}] $code 0.5 $span_mv]
-    }
-    set transistor [simulate_all $batch]
+    set transistor [point_runs $code $fractions 0.5 $span_mv]
 
     # The model's offset is the transistors' own at code 32: the input that gives the raw
     # run's density on the model's DAC level.
@@ -261,28 +267,11 @@ proc job_calibration {} {
 # A full-scale sine on the 160 mV range over a long record, with the white noise that has
 # the .noise estimate's in-band rms.
 proc job_sndr {} {
-    global run_folder root header netlist
+    global run_folder root
     set p [blocks]
     print_parameters $p
 
-    set folder [file join $run_folder noise]
-    file mkdir $folder
-    set template [open [file join $root bench noise.sp] r]
-    set body [split [read $template] "\n"]
-    close $template
-    set deck [open [file join $folder run.sp] w]
-    puts $deck [lindex $body 0]
-    puts $deck ".include $header"
-    puts $deck ".include $netlist"
-    puts $deck ".param span=160"
-    puts $deck [join [lrange $body 1 end] "\n"]
-    close $deck
-    set log [run_command $folder run.log ngspice -b run.sp]
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
-            error "the noise run reported '$line'"
-        }
-    }
+    set log [run_deck noise noise.sp {{.param span=160}}]
     if {![regexp -line {^noise_uvrms = (\S+)$} $log -> noise_uvrms]
             || ![string is double -strict $noise_uvrms]} {
         error "the noise run printed no noise_uvrms"

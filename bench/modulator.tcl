@@ -30,15 +30,22 @@ set body [split [read $template] "\n"]
 close $template
 
 # SIMULATION
-# One ngspice run for one input, trim code and range. The mismatch draw is fixed by the
-# header's seed, so every run of one sample sees the same devices.
-proc prepare {name vin_mv code low span_mv} {
-    global root header netlist run_folder time_step stop_time body probes
+# A run folder of its own with ngspice's start-up file: one thread a run.
+proc spice_folder {name} {
+    global run_folder
     set folder [file join $run_folder $name]
     file mkdir $folder
     set init [open [file join $folder .spiceinit] w]
     puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $init
+    return $folder
+}
+
+# One ngspice run for one input, trim code and range. The mismatch draw is fixed by the
+# header's seed, so every run of one sample sees the same devices.
+proc prepare {name vin_mv code low span_mv} {
+    global root header netlist time_step stop_time body probes
+    set folder [spice_folder $name]
 
     set deck [open [file join $folder run.sp] w]
     puts $deck "* redzo modulator run $name"
@@ -69,7 +76,6 @@ proc prepare {name vin_mv code low span_mv} {
 
 # Runs are {name vin_mv code low span_mv}. They go in parallel, one ngspice thread each.
 proc simulate_all {runs} {
-    global run_folder
     set script ""
     set folders {}
     foreach run $runs {
@@ -196,14 +202,19 @@ proc trim {low injected_mv span_mv} {
 }
 
 # DC POINTS
-# Each fraction of full scale after trim, all in parallel; prints the worst relative error.
-proc points {code fractions low span_mv runs} {
+# Each fraction of full scale after trim, all in parallel, in the order given.
+proc point_runs {code fractions low span_mv} {
     set batch {}
     foreach fraction $fractions {
         lappend batch [list "point_$fraction" [expr {$fraction * $span_mv}] $code $low $span_mv]
     }
+    return [simulate_all $batch]
+}
+
+# The same, appended to runs, with the worst relative error.
+proc points {code fractions low span_mv runs} {
     set errors {}
-    foreach result [simulate_all $batch] {
+    foreach result [point_runs $code $fractions $low $span_mv] {
         lappend runs $result
         lappend errors [measure::error_pct [dict get $result recovered_mv] [dict get $result applied_mv]]
     }

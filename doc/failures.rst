@@ -138,9 +138,19 @@ Model and calibration logic
   search would land up to a code away from the nearest one and round away from it. The
   bit is now kept while the count is below the threshold. The calibration bench then
   landed within one code on all 150 landings, on the nearest code in 148.
+- **Block run saturated by an offset.** Under the trim steering fault, code 32 sat one
+  step off, the first integrator's operating point (DC gain 1250 through the 50 MΩ paths)
+  moved by 0.3 V, and the second integrator stayed saturated over its whole ±27 µV sweep.
+  The limit measure found no crossing, so the fault run crashed instead of failing the
+  calibration row (``signoff run --only faults``). The .ac and the second sweep now sit at
+  the input where v1 crosses zero, the first sweep spans ±2.7 mV, and a pair of limits
+  that does not straddle zero fails.
+- **Noise density not written.** ``wrdata`` after ``.noise`` found no inoise_spectrum,
+  because the analysis leaves its integrated plot current, and the deck printed an error
+  line. The deck selects the spectrum plot first.
 - **Output-limit sweeps.** DC sweeps of 201 points per integrator took 3.5 minutes with
   the extracted core. 61 points read the same limits to 1 mV (1.463 V and 1.577 V) in
-  about a minute.
+  about a minute (91 points for the first sweep since it was widened).
 
 Listed misses
 -------------
