@@ -130,7 +130,7 @@ Performance
 -----------
 
 Every figure below comes from the ``signoff run`` of ``bash .ci/run`` in a fresh clone of
-commit 6ecb707 with an empty HOME, on 2026-12-25. It exited 0 after 3048 s, and
+commit ba229ab with an empty HOME, on 2026-12-25. It exited 0 after 3021 s, and
 signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. "Extracted" is
 the extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" is the block's own schematic; "model" is the real-number model with parameters
@@ -552,7 +552,7 @@ Area
 ----
 
 The drawn first integrator is 491.4 µm by 267.0 µm, 131,200 µm² (redzo_int1.area_um2 of
-the CI run of 6ecb707, extracted layout). The other blocks are not drawn yet. We estimated them
+the CI run of ba229ab, extracted layout). The other blocks are not drawn yet. We estimated them
 by reading each schematic's device sizes (MOS gate area times three for diffusion and
 contacts, resistor bars with their pitch and heads, MIM units with their spacing) and
 scaling the sum by 1.53, the ratio of the drawn core's area to the same sum over its own
@@ -594,7 +594,8 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (doc/plots.py) from the typical runs of the ota1,
-noise, model_sndr, function and model benches, run with the benches of commit 6ecb707.
+noise, model_sndr, function and model benches, run with the benches of commit 6ecb707,
+whose CI run gave the same table as that of ba229ab.
 
 .. figure:: ota1_loop.png
 

@@ -11,7 +11,7 @@ covers it and its result. Results of cases 1 to 12 are schematic figures from th
 `signoff run` of `bash .ci/run` in a fresh clone of commit b0a1fb1. Results of cases 13
 to 17 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit 38082a8,
 with the first integrator extracted and the other blocks as schematics. Results of cases
-18 to 23 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit 6ecb707,
+18 to 23 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit ba229ab,
 which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
 
 .. list-table::

@@ -36,8 +36,9 @@ the list in `signoff/pending`, which `make test` prints first.
 ## Results
 
 All figures come from the `signoff run` of `bash .ci/run` in a fresh clone of commit
-6ecb707 with an empty HOME, on 2026-12-25. It exited 0 after 3048 s, and both
-signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS. "Extracted" means the
+ba229ab with an empty HOME, on 2026-12-25. It exited 0 after 3021 s, and both
+signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS. The run of 6ecb707
+before it gave the same table. "Extracted" means the
 extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V,
 -40 °C, res and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at
@@ -66,7 +67,7 @@ the flow.
 | noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.56 to 2.17) | 6 s |
 | model_agreement | ≤ 0.5% of full scale | 0.061% at tt, ±160 mV (0.045 on ±40 mV) | model against extracted |
 | sndr (stretch) | ≥ 85 dB | 93.7 dB at tt, full-scale sine | model |
-| calibration | ≤ 1 step | 1 step at tt, 148 of 150 landings on the nearest code | 645 s (2 runs), plus the block run and 75 calibrations in cocotb |
+| calibration | ≤ 1 step | 1 step at tt, 148 of 150 landings on the nearest code | 677 s (2 runs), plus the block run and 75 calibrations in cocotb |
 | reset_unknown | 0 | 0 | logic, Icarus |
 | flow_drc, flow_antenna | 0 | 0 and 0 | logic, OpenROAD flow |
 | setup_slack_slow, setup_slack_fast | ≥ 0 ns | 386.0 ns and 387.4 ns, 5% derate | logic, OpenROAD flow |
@@ -166,7 +167,7 @@ at every corner (trim bench, schematic).
 Each bench is a plain ngspice deck in `bench/`, except the modulator benches, which
 `bench/modulator.tcl` runs as separate transients (the trim run needs the offset measured
 before it; the points after the trim run in parallel, one ngspice thread each), and the
-model benches, which `bench/model.tcl` runs. Times are from the CI run of 6ecb707 on 8
+model benches, which `bench/model.tcl` runs. Times are from the CI run of ba229ab on 8
 cores: ngspice seconds summed over every run of a bench, read from the run folders' file
 times for the decks and from each transient's own timer for the modulator and model
 benches. Up to about 20 ngspice runs shared the 8 cores, so a transient that takes 105 s
@@ -175,30 +176,30 @@ command's.
 
 | Bench | What it runs | Runs | ngspice time |
 |---|---|---|---|
-| ota1 | loop gain and A of OTA1 in its integrator, int2 as its load, both ranges | 3 corners | 14 s |
+| ota1 | loop gain and A of OTA1 in its integrator, int2 as its load, both ranges | 3 corners | 12 s |
 | ota2 | loop gain of OTA2 in its integrator, the comparator as its load | 3 corners | under 1 s |
 | bias | V-to-I loop gain and start-up from a supply ramp | 3 corners | 6 s |
 | dacratio | full-scale DAC currents of both ranges into held virtual grounds | 16 samples, in each configuration | 17 s in redzo.toml, 20 s in redzo_int1.toml |
 | noise | .noise of bias, int1, trim DAC and int2 with the DAC held; one 40 kΩ unit against 4kTR | 3 corners, 2 ranges | 6 s |
-| trim | transfer at codes 0, 31, 32, 33, 63, gate loop, start-up | 3 corners, 16 samples | 54 s |
-| comp | decision time and sign at 1 mV | 3 corners | 45 s |
-| rzctl | pulse width, dead time, range gating, DOUT | 3 corners | 38 s |
-| offset | shorted input at code 32, then at the trimmed code | 16 samples | 5492 s (28 runs) |
-| injected | as offset with a bridge offset of +3.1 mV or -2.6 mV | ss and ff, 2 ranges | 1949 s (8 runs) |
-| modulator | trim, then ±Vfs/2 | 3 corners, 2 ranges | 9457 s (18 runs) |
-| function | trim, then -0.75, -0.5, +0.5, +0.75 of Vfs | tt, 2 ranges | 5957 s (10 runs) |
-| fullscale | trim, then +Vfs and -Vfs | ss and ff, 2 ranges | 3254 s (12 runs) |
-| duty | as modulator with CLK low for 49.9% | tt, 2 ranges | 1006 s (6 runs) |
-| model | block run for the model's parameters; trim, then ±Vfs/2 and +Vfs on transistors and on the model | tt, 2 ranges | 2480 s (8 runs), plus 2 block runs |
-| model_sndr | block run and .noise, then a full-scale sine of 2^18 cycles on the model and its spectrum | tt | 123 s |
-| calibration | block run and both ranges' offsets at code 32 on transistors, then the search in cocotb on the model, 75 calibrations | tt | 645 s (2 runs), plus the block run and 75 calibrations in cocotb |
+| trim | transfer at codes 0, 31, 32, 33, 63, gate loop, start-up | 3 corners, 16 samples | 49 s |
+| comp | decision time and sign at 1 mV | 3 corners | 32 s |
+| rzctl | pulse width, dead time, range gating, DOUT | 3 corners | 28 s |
+| offset | shorted input at code 32, then at the trimmed code | 16 samples | 5713 s (28 runs) |
+| injected | as offset with a bridge offset of +3.1 mV or -2.6 mV | ss and ff, 2 ranges | 1832 s (8 runs) |
+| modulator | trim, then ±Vfs/2 | 3 corners, 2 ranges | 9371 s (18 runs) |
+| function | trim, then -0.75, -0.5, +0.5, +0.75 of Vfs | tt, 2 ranges | 6033 s (10 runs) |
+| fullscale | trim, then +Vfs and -Vfs | ss and ff, 2 ranges | 3325 s (12 runs) |
+| duty | as modulator with CLK low for 49.9% | tt, 2 ranges | 990 s (6 runs) |
+| model | block run for the model's parameters; trim, then ±Vfs/2 and +Vfs on transistors and on the model | tt, 2 ranges | 2328 s (8 runs), plus 2 block runs |
+| model_sndr | block run and .noise, then a full-scale sine of 2^18 cycles on the model and its spectrum | tt | 116 s |
+| calibration | block run and both ranges' offsets at code 32 on transistors, then the search in cocotb on the model, 75 calibrations | tt | 677 s (2 runs), plus the block run and 75 calibrations in cocotb |
 | reset | Icarus reset test of the calibration logic | once | 1 s |
-| flow | stock OpenROAD flow on the calibration logic, then timing at each corner | once | 186 s |
+| flow | stock OpenROAD flow on the calibration logic, then timing at each corner | once | 178 s |
 
 A modulator transient covers a 10 µs supply ramp, 32 settling cycles and 256 measured
 cycles. With the extracted core it takes about 105 s alone (the schematic took about 90 s
-alone). The CI run of 6ecb707 took 51 minutes (3048 s), above the 30 we aim at and within
-the 120-minute limit: 44 minutes for the rows of signoff/redzo.toml, 6 for its faults and
+alone). The CI run of ba229ab took 50 minutes (3021 s), above the 30 we aim at and within
+the 120-minute limit: 44 minutes for the rows of signoff/redzo.toml, 5 for its faults and
 under a minute for signoff/redzo_int1.toml. Before the model and logic benches came in,
 CI took 37 and 49 minutes (commits 38082a8 and 3255edf). Halving the settling cycles from
 64 saved less than the extra devices of the extracted core cost: its input pair and loads
