@@ -5,15 +5,13 @@ source [file join [file dirname [info script]] modulator.tcl]
 set pi 3.141592653589793
 
 proc run_command {folder log args} {
-    if {[catch {exec sh -c "cd '$folder' && [join $args { }] > '$log' 2>&1"} message]} {
-        set handle [open [file join $folder $log] r]
-        set text [read $handle]
-        close $handle
-        error "'[join $args { }]' failed in $folder: $message\n[string range $text end-2000 end]"
-    }
+    set failed [catch {exec sh -c "cd '$folder' && [join $args { }] > '$log' 2>&1"} message]
     set handle [open [file join $folder $log] r]
     set text [read $handle]
     close $handle
+    if {$failed} {
+        error "'[join $args { }]' failed in $folder: $message\n[string range $text end-2000 end]"
+    }
     return $text
 }
 
@@ -146,7 +144,6 @@ proc dac_level {p span_mv} {
 }
 
 proc print_parameters {p} {
-    global pi
     figure tau1_us [expr {1e6 * [dict get $p TAU1]}]
     figure tau2_us [expr {1e6 * [dict get $p TAU2]}]
     figure tauz_us [expr {1e6 * [dict get $p TAUZ]}]
@@ -157,6 +154,12 @@ proc print_parameters {p} {
     figure dac160_mv [expr {1e3 * [dac_level $p 160]}]
     figure dac40_mv [expr {1e3 * [dac_level $p 40]}]
     figure model_trim_step_mv [expr {1e3 * ([trim_input $p 63] - [trim_input $p 0]) / 63.0}]
+}
+
+# The model's offset is the transistors' own at code 32: the input that gives a raw run's
+# density on the model's DAC level.
+proc model_offset {p raw span_mv} {
+    return [expr {[dict get $raw density] * [dac_level $p $span_mv] - [dict get $raw applied_mv] / 1000.0}]
 }
 
 # MODEL RUNS
@@ -200,7 +203,7 @@ proc model_point {folder vin_mv code span_mv} {
 # JOBS
 proc job_model {} {
     global run_folder
-    set span_mv [environment SIGNOFF_SPAN]
+    set span_mv [signoff_span]
     set p [blocks]
     print_parameters $p
 
@@ -209,10 +212,7 @@ proc job_model {} {
     set fractions {0.5 -0.5 1.0}
     set transistor [point_runs $code $fractions 0.5 $span_mv]
 
-    # The model's offset is the transistors' own at code 32: the input that gives the raw
-    # run's density on the model's DAC level.
-    set offset [expr {[dict get $raw density] * [dac_level $p $span_mv] \
-        - [dict get $raw applied_mv] / 1000.0}]
+    set offset [model_offset $p $raw $span_mv]
     dict set p OFFSET[expr {$span_mv > 100 ? 160 : 40}] $offset
     figure model_offset_mv [expr {1e3 * $offset}]
     set folder [file join $run_folder model]
@@ -250,8 +250,7 @@ proc job_calibration {} {
     print_parameters $p
     set raws [simulate_all {{raw40 0.0 32 0.5 40} {raw160 0.0 32 0.5 160}}]
     foreach span_mv {40 160} raw $raws {
-        set offset [expr {[dict get $raw density] * [dac_level $p $span_mv] \
-            - [dict get $raw applied_mv] / 1000.0}]
+        set offset [model_offset $p $raw $span_mv]
         dict set p OFFSET$span_mv $offset
         figure model_offset${span_mv}_mv [expr {1e3 * $offset}]
     }

@@ -16,6 +16,15 @@ proc environment {name} {
     return $::env($name)
 }
 
+# The range of this run in mV. A span given on the command line arrives as 160.0.
+proc signoff_span {} {
+    set span_mv [environment SIGNOFF_SPAN]
+    if {[string is double -strict $span_mv] && $span_mv == round($span_mv)} {
+        return [expr {int(round($span_mv))}]
+    }
+    return $span_mv
+}
+
 set root [pwd]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -255,11 +264,7 @@ if {[info script] ne $::argv0} {
     return
 }
 set job [lindex $argv 0]
-# A span given on the command line arrives as 160.0.
-set span_mv [environment SIGNOFF_SPAN]
-if {[string is double -strict $span_mv] && $span_mv == round($span_mv)} {
-    set span_mv [expr {int(round($span_mv))}]
-}
+set span_mv [signoff_span]
 if {![dict exists $jobs $job]} {
     error "unknown job '$job': [join [dict keys $jobs] {, }]"
 }
