@@ -12,7 +12,7 @@ module model_dc;
     logic rng = 1'b1;
     logic [5:0] trim = 6'd32;
     logic dout;
-    integer code = 32, range_160 = 1, settle = 32, cycles = 256, edge_index = 0;
+    integer code = 32, range_160 = 1, settle = 32, cycles = 256, half = 0;
     real peak1 = 0.0, peak2 = 0.0;
     string bits = "";
 
@@ -35,20 +35,23 @@ module model_dc;
     end
 
     // WINDOW
-    // The bit decided at rising edge n is read at the falling edge after it, as the
-    // transistor bench reads it half a period after the edge.
-    always @(negedge clk) begin
-        if (edge_index >= settle) begin
-            bits = {bits, dout ? "1" : "0"};
+    // As on the transistor bench: peaks from rising edge settle to rising edge settle +
+    // cycles, and the bit decided at a rising edge read at the falling edge after it.
+    // Each edge is read 1 ns late: at the edge itself this block can run before the model's
+    // update and see the value of the edge before. Edges count from 0; rising ones are even.
+    always @(posedge clk or negedge clk) begin
+        #1;
+        if (half >= 2 * settle) begin
+            if (!clk) bits = {bits, dout ? "1" : "0"};
             if ((dut.v1 < 0.0 ? -dut.v1 : dut.v1) > peak1) peak1 = dut.v1 < 0.0 ? -dut.v1 : dut.v1;
             if ((dut.v2 < 0.0 ? -dut.v2 : dut.v2) > peak2) peak2 = dut.v2 < 0.0 ? -dut.v2 : dut.v2;
         end
-        edge_index = edge_index + 1;
-        if (edge_index == settle + cycles) begin
+        if (half == 2 * (settle + cycles)) begin
             $display("bits %s", bits);
             $display("peaks %g %g", peak1, peak2);
             $finish;
         end
+        half = half + 1;
     end
 
 endmodule

@@ -1,5 +1,6 @@
 redzo modulator testbench
-* This deck has no .param line and no control block: bench/modulator.tcl adds them.
+* This deck has no .param line and no control block: bench/runs.tcl adds them with
+* bench/window.spice.
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -19,8 +20,8 @@ rtn bridge_top inn {1k*(1+vin/vdd)}
 rbn inn 0 {1k*(1-vin/vdd)}
 
 * CLOCK
-* First rising edge at 10.5 us; CLK is low for the fraction low of each period.
-vclk clk_source 0 pulse(0 {vdd} 10.5u 1n 1n {976.5625n*(1-low)-1n} 976.5625n)
+* CLK is low for the fraction low of each period.
+vclk clk_source 0 pulse(0 {vdd} {first_edge} 1n 1n {period*(1-low)-1n} {period})
 rclk clk_source clk 50
 
 * RANGE AND TRIM

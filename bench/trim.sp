@@ -1,4 +1,5 @@
 trim DAC transfer, gate loop and start-up
+.include window.spice
 .param code=32
 .param b0={floor(code/1)-2*floor(code/2)}
 .param b1={floor(code/2)-2*floor(code/4)}
@@ -95,15 +96,15 @@ echo "loop_pm_deg = $&loop_pm_deg"
 echo "loop_unity_khz = $&loop_unity_khz"
 
 * START-UP AT CODE 63
-* The modulator's measured window opens 41.75 us after its supply ramp starts (first clock
-* edge at 10.5 us, then 32 settling cycles). The output there is compared with the
-* operating point at code 63.
+* The output when the modulator's measured window opens (window_open of window.spice,
+* counted from the start of its supply ramp) is compared with the operating point at
+* code 63.
 * A 0.1 us step left integration noise of several percent on these nA currents.
 alterparam code = 63
 reset
 tran 0.02u 45u uic
 let diff_t = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
-meas tran diff_window find diff_t at=41.75u
+meas tran diff_window find diff_t at=$&window_open
 let startup_error_pct = 100 * abs(diff_window - $d63) / abs($d63)
 if $lost = 0
   echo "startup_error_pct = $&startup_error_pct"

@@ -70,8 +70,9 @@ proc case_text {case} {
     return [string map [list {$PDK_ROOT} $kit] [read_text [file join $cases $case]]]
 }
 
-# Splices the control block of bench/NAME.sp, verbatim, after a netlist of tests/cases and
-# any extra lines (.param lines there override the netlist's), and runs it.
+# Splices the control block of bench/NAME.sp, verbatim, after a netlist of tests/cases, the
+# deck's own includes of bench/ and any extra lines (.param lines there override the
+# netlist's), and runs it.
 proc deck {name case {extra {}}} {
     global root
     set lines [split [read_text [file join $root bench $name.sp]] \n]
@@ -81,7 +82,11 @@ proc deck {name case {extra {}}} {
         error "bench/$name.sp has no .control block"
     }
     set block [join [lrange $lines $first $last] \n]
-    return [spice "[case_text $case]\n[join $extra \n]\n$block\n.end\n"]
+    set includes {}
+    foreach line [lsearch -all -inline -regexp $lines {^\.include\s}] {
+        lappend includes ".include [file join $root bench [lindex $line 1]]"
+    }
+    return [spice "[case_text $case]\n[join $includes \n]\n[join $extra \n]\n$block\n.end\n"]
 }
 
 # The INDEX-th value printed for NAME, which must be a number.
@@ -250,7 +255,7 @@ test trim-loop {reference = -30 follow through 1 kHz and 2 us: fu 1 kHz sqrt(899
     list [near [figure $run loop_pm_deg] 70.32 1.0] [near [figure $run loop_unity_khz] 29.98 0.3]
 } -result {1 1}
 
-test trim-startup {the output is 0.98 of its operating point at 41.75 us: 2.0%} -body {
+test trim-startup {the output is 0.98 of its operating point when the window opens, 41.75 us: 2.0%} -body {
     near [figure [deck trim deck_trim.cir] startup_error_pct] 2.0 0.01
 } -result 1
 

@@ -1,12 +1,12 @@
 package require tcltest
 namespace import tcltest::*
 
-# bench/model.tcl reads the run's settings when sourced; these stand in for signoff's.
+# bench/runs.tcl reads the run's settings when sourced; these stand in for signoff's.
 set ::env(SIGNOFF_HEADER) header.spice
 set ::env(SIGNOFF_NETLIST) cells.spice
 set ::env(SIGNOFF_DIR) [file join [pwd] build unit]
 set ::env(SIGNOFF_VDD) 1.8
-source [file join [file dirname [info script]] .. bench model.tcl]
+source [file join [file dirname [info script]] .. bench runs.tcl]
 
 set cases [file join [file dirname [info script]] cases]
 
