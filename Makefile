@@ -9,10 +9,15 @@ all: test
 setup:
 	bash .ci/setup
 
-# Modulator at typical on both ranges: trim, then -0.75, -0.5, +0.5 and +0.75 of full scale.
-sim: setup
-	signoff sim signoff/redzo.toml function --corner tt
-	@grep -h '^run ' build/signoff/redzo.sim.function/spec/function/*/command.log
+# Modulator at typical on both ranges: the trim, then every DC point and the model at the
+# same points. Each run is printed as it ends, with its range; the figures and rows follow.
+SIM_RUNS := build/signoff/redzo.sim.modulator/spec/modulator
+sim: setup layout
+	rm -rf build/signoff/redzo.sim.modulator
+	@signoff sim signoff/redzo.toml modulator --corner tt > build/sim.log 2>&1 & job=$$!; \
+	tail -n +1 --pid=$$job -F $(SIM_RUNS)/tt_span_40/command.log $(SIM_RUNS)/tt_span_160/command.log 2>/dev/null | \
+	    awk '/^==> /{split($$2, path, "/"); range = path[5]; next} /^(run|deck|model) /{print range ": " $$0; fflush()}'; \
+	wait $$job; status=$$?; cat build/sim.log; exit $$status
 
 unit:
 	tclsh tests/run.tcl
@@ -29,17 +34,15 @@ doc/redzo_int1.png: build/gds/redzo_int1.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # Each block's shortest bench at the crossings of the specification's ranges; outside CI.
-crossings: setup
+crossings: setup layout
 	tclsh bench/crossings.tcl
 
-# Datasheet curves from the typical runs. The model run goes last: a model run at another
-# span would replace the 160 mV run folder that the transfer curve reads.
-plots: setup
+# Datasheet curves from the typical runs.
+plots: setup layout
 	signoff sim signoff/redzo.toml ota1 --corner tt
 	signoff sim signoff/redzo.toml noise --corner tt --at span=160
 	signoff sim signoff/redzo.toml model_sndr --corner tt
-	signoff sim signoff/redzo.toml function --corner tt --at span=160
-	signoff sim signoff/redzo.toml model --corner tt --at span=160
+	signoff sim signoff/redzo.toml modulator --corner tt --at span=160
 	build/venv/bin/python3 doc/plots.py build/signoff doc
 
 signoff: layout

@@ -122,6 +122,24 @@ Benches
   neighbouring code when the residual exceeds half a step and keeps the smaller residual,
   as the calibration's last bit would.
 
+- **Runs in flight beyond the cores.** signoff ran eight command jobs at once, and each
+  started all its points at once, so 17 to 20 transients shared the 8 cores for the first
+  20 minutes of the CI run of a98f900 and a point took about 13 minutes. Every ngspice run
+  of the command benches now goes through one pool (bench/pool.tcl), at most a run a core
+  on the machine, and each job trims once for all the points of its corner and range.
+- **The pool saw one core.** The first pool let one job run and held the other waiting:
+  it took its size from ``nproc``, which honours OMP_NUM_THREADS before the affinity mask,
+  and signoff sets OMP_NUM_THREADS=1 for a command bench. The pool now runs ``nproc`` with
+  OMP_NUM_THREADS and OMP_THREAD_LIMIT unset.
+- **Solver settings that move the bitstream.** With 8 transients in flight, ``.options
+  klu`` took 15% to 20% less CPU time but changed the weighted density over the 256
+  measured cycles at three of four points (+0.5 of full scale at code 32, ss and ff on both
+  ranges): by 2, 10 and 2 weight units of 16,512 at ff on ±160 mV, ff on ±40 mV and ss on
+  ±40 mV. chgtol = 1e-13 with KLU took 30% to 41% less and moved all four, and adding
+  trtol = 10 moved the density at ss on ±160 mV by 0.014 (2.8 mV). No setting is taken,
+  since each must give the same density at ss and ff on both ranges (README, Sign-off
+  cost).
+
 Model and calibration logic
 ---------------------------
 
@@ -148,6 +166,13 @@ Model and calibration logic
 - **Noise density not written.** ``wrdata`` after ``.noise`` found no inoise_spectrum,
   because the analysis leaves its integrated plot current, and the deck printed an error
   line. The deck selects the spectrum plot first.
+- **Model peaks read at one edge.** bench/model_dc.sv read the model's peaks once a period,
+  in a block at the falling edge that ran before the model's update there, so it saw only
+  the values left by each rising edge, while the transistor bench takes the peak over the
+  whole window. The testbench now reads after every half-period update over the same
+  window. With the tt parameters of one block run (extracted core) the model's peaks on
+  ±40 mV grew by up to 7 mV, and at +0.5 of full scale the model still swings ±0.08 V on
+  v1 against the transistors' ±0.10 V, a difference that we have not traced.
 - **Output-limit sweeps.** DC sweeps of 201 points per integrator took 3.5 minutes with
   the extracted core. 61 points read the same limits to 1 mV (1.463 V and 1.577 V) in
   about a minute (91 points for the first sweep since it was widened).

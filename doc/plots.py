@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt"
 SPAN_MV = 160
 SWEEP_POINTS = 81
-FUNCTION_POINTS = 4             # -0.75, -0.5, +0.5, +0.75 of full scale
+# The modulator job's runs of half a period CLK low, by fraction of full scale
+TRANSFER_POINTS = ("point_0.5", "point_-0.5", "point_0.75", "point_-0.75", "point_1.0", "point_-1.0")
 MEASURED_CYCLES = 256
 BAND_HZ = 1000.0
 SIZE = (6.4, 4.0)
@@ -117,40 +118,56 @@ def model_spectrum(build):
 
 
 # run point_0.5: vin 80.0 mV, code 32, low 0.5: 0.39 density, 79.07 mV recovered, 79.01 mV applied, 108 s
-POINT = re.compile(r"run point_\S+: vin \S+ mV, code \d+, low \S+: \S+ density, "
+# Only "run point_" lines are points: the duty_ runs (CLK low 0.499), the raw run and the
+# "model point_" lines are not on the curve.
+POINT = re.compile(r"run (point_\S+): vin \S+ mV, code (\d+), low (\S+): \S+ density, "
                    r"(\S+) mV recovered, (\S+) mV applied, \S+ s")
 
 
 def transistor_points(build):
-    folder = run_folder(build, "function", span=True)
+    folder = run_folder(build, "modulator", span=True)
     log = folder / "command.log"
     text = read_text(log)
-    points = []
-    for line in text.splitlines():
-        if line.startswith("run point_"):
-            match = POINT.fullmatch(line.strip())
-            try:
-                point = (float(match.group(2)), float(match.group(1)))
-            except (AttributeError, ValueError):
-                raise PlotError(f"{log}: garbled point line {line.strip()[:80]!r}")
-            if not all(np.isfinite(point)):
-                raise PlotError(f"{log}: point line {line.strip()[:80]!r} is not finite")
-            points.append(point)
-    if len(points) != FUNCTION_POINTS:
-        raise PlotError(f"{log} has {len(points)} point lines, not {FUNCTION_POINTS}")
     code = figure(text, "trim_code", log)
     if not np.isfinite(code) or code != int(code) or not 0 <= code <= 63:
         raise PlotError(f"{log}: trim code {code} is not 0 to 63")
-    applied, recovered = np.array(points).T
+    points = {}
+    for line in text.splitlines():
+        if not line.startswith("run point_"):
+            continue
+        shown = line.strip()[:80]
+        match = POINT.fullmatch(line.strip())
+        try:
+            name, run_code, low = match.group(1), int(match.group(2)), float(match.group(3))
+            point = (float(match.group(5)), float(match.group(4)))
+        except (AttributeError, ValueError):
+            raise PlotError(f"{log}: garbled point line {shown!r}")
+        if not all(np.isfinite(point)):
+            raise PlotError(f"{log}: point line {shown!r} is not finite")
+        if name not in TRANSFER_POINTS:
+            raise PlotError(f"{log}: point line {shown!r} is none of {', '.join(TRANSFER_POINTS)}")
+        if name in points:
+            raise PlotError(f"{log}: second line for {name}")
+        if low != 0.5:
+            raise PlotError(f"{log}: point line {shown!r} is not at CLK low 0.5")
+        if run_code != code:
+            raise PlotError(f"{log}: point line {shown!r} is not at trim code {int(code)}")
+        points[name] = point
+    if len(points) != len(TRANSFER_POINTS):
+        raise PlotError(f"{log} has {len(points)} point lines, not {len(TRANSFER_POINTS)}")
+    # Runs end in any order; the curve takes them by applied input.
+    applied, recovered = np.array(sorted(points.values(), key=lambda point: point[0])).T
     return applied, recovered, int(code)
 
 
-# The model at each input, on the transistors' trim code; density and recovered input
-# from bench/measure.tcl, as the model bench reckons them.
+# The model at each input, on the transistors' trim code, from the testbench that the
+# modulator job compiles; density and recovered input from bench/measure.tcl, as that job
+# reckons them.
 def model_sweep(build, code):
-    folder = run_folder(build, "model", span=True) / "model"
+    folder = run_folder(build, "modulator", span=True) / "model"
     if not (folder / "model_dc.vvp").is_file():
-        raise PlotError(f"no {folder / 'model_dc.vvp'}; run the model bench")
+        raise PlotError(f"no {folder / 'model_dc.vvp'}; "
+                        f"run: signoff sim signoff/redzo.toml modulator --corner {CORNER} --at span={SPAN_MV}")
     applied = np.linspace(-SPAN_MV, SPAN_MV, SWEEP_POINTS)
     streams = []
     for vin in applied:
