@@ -15,8 +15,7 @@ SIM_RUNS := build/signoff/redzo.sim.modulator/spec/modulator
 sim: setup layout
 	rm -rf build/signoff/redzo.sim.modulator
 	@signoff sim signoff/redzo.toml modulator --corner tt > build/sim.log 2>&1 & job=$$!; \
-	tail -n +1 --pid=$$job -F $(SIM_RUNS)/tt_span_40/command.log $(SIM_RUNS)/tt_span_160/command.log 2>/dev/null | \
-	    awk '/^==> /{split($$2, path, "/"); range = path[6]; next} /^(run|deck|model) /{print range ": " $$0; fflush()}'; \
+	tclsh bench/follow.tcl $$job $(SIM_RUNS)/tt_span_40/command.log $(SIM_RUNS)/tt_span_160/command.log; \
 	wait $$job; status=$$?; cat build/sim.log; exit $$status
 
 unit:

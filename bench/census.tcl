@@ -88,6 +88,7 @@ proc census {top} {
         error "no spec folder under $top"
     }
     set every {}
+    set pooled {}
     set lines {}
     foreach folder [lsort [glob -nocomplain -type d -directory [file join $top spec] *]] {
         lassign [bench_runs $folder] runs jobs
@@ -101,6 +102,9 @@ proc census {top} {
             dict incr count $kind
             dict set cpu $kind [expr {[dict get $cpu $kind] + $seconds}]
             lappend every [list $start $end]
+            if {$kind ne "signoff"} {
+                lappend pooled [list $start $end]
+            }
         }
         set first [tcl::mathfunc::min {*}[lmap job $jobs {lindex $job 0}]]
         set last [tcl::mathfunc::max {*}[lmap job $jobs {lindex $job 1}]]
@@ -112,7 +116,7 @@ proc census {top} {
     if {[llength $lines] == 0} {
         error "no bench run under $top/spec"
     }
-    lappend lines "all runs in flight at most [peak $every]"
+    lappend lines "pool runs in flight at most [peak $pooled], with signoff's own deck runs at most [peak $every]"
     return $lines
 }
 

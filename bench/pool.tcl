@@ -1,6 +1,6 @@
 namespace eval pool {
     # One folder for every job on the machine, so that the fault copies share it too.
-    variable folder [expr {[info exists ::env(REDZO_POOL)] ? $::env(REDZO_POOL) : "/tmp/redzo-pool"}]
+    variable folder /tmp/redzo-pool
     variable poll_ms 500
     variable log ""
 }
@@ -11,12 +11,8 @@ proc pool::cores {} {
     if {[info exists cores]} {
         return $cores
     }
-    if {[info exists ::env(REDZO_CORES)]} {
-        set count $::env(REDZO_CORES)
-    } else {
-        # nproc counts the affinity mask, but takes OMP_NUM_THREADS first, which signoff sets.
-        set count [string trim [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]]
-    }
+    # nproc counts the affinity mask, but takes OMP_NUM_THREADS first, which signoff sets.
+    set count [string trim [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]]
     if {![string is integer -strict $count] || $count < 1} {
         error "core count '$count' is not a positive integer"
     }
@@ -24,25 +20,24 @@ proc pool::cores {} {
     return $cores
 }
 
-# Start time of a process in clock ticks, or "" when there is none. Field 22 of
-# /proc/PID/stat, counted after the command name, which may hold spaces.
-proc pool::started {pid} {
+# Fields of /proc/PID/stat from the state on, after the command name, which may hold
+# spaces; empty when there is no such process.
+proc pool::stat {pid} {
     if {[catch {open /proc/$pid/stat r} handle]} {
-        return ""
+        return {}
     }
     set text [read $handle]
     close $handle
-    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]]]
-    return [lindex $fields 19]
+    return [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]]]
+}
+
+# Start time of a process in clock ticks (field 22), or "" when there is none.
+proc pool::started {pid} {
+    return [lindex [stat $pid] 19]
 }
 
 proc pool::parent {pid} {
-    if {[catch {open /proc/$pid/stat r} handle]} {
-        return ""
-    }
-    set text [read $handle]
-    close $handle
-    return [lindex [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]]] 1]
+    return [lindex [stat $pid] 1]
 }
 
 proc pool::identity {} {

@@ -59,6 +59,9 @@ set window_start [expr {$first_edge + $settle_cycles * $period}]
 set window_end [expr {$window_start + $measured_cycles * $period}]
 set stop_time [expr {$window_end + 10e-9}]
 set probes {v(dout) v(inp) v(inn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) i(vdd)}
+set template [open [file join $root bench modulator.sp] r]
+set modulator_body [split [read $template] "\n"]
+close $template
 set pool::log [file join $run_folder pool.log]
 fconfigure stdout -buffering line
 
@@ -105,11 +108,8 @@ proc figure {name value} {
 # A run is {name vin_mv code low span_mv}. The mismatch draw is fixed by the header's
 # seed, so every run of one sample sees the same devices.
 proc prepare {name vin_mv code low span_mv} {
-    global root header netlist window_file time_step stop_time probes
+    global root header netlist window_file time_step stop_time probes modulator_body
     set folder [spice_folder $name]
-    set template [open [file join $root bench modulator.sp] r]
-    set body [split [read $template] "\n"]
-    close $template
 
     set deck [open [file join $folder run.sp] w]
     puts $deck "* redzo modulator run $name"
@@ -122,7 +122,7 @@ proc prepare {name vin_mv code low span_mv} {
         lappend bits "t$i=[expr {($code >> $i) & 1}]"
     }
     puts $deck ".param vin=[expr {$vin_mv / 1000.0}] low=$low range160=[expr {$span_mv > 100}] [join $bits { }]"
-    foreach line [lrange $body 1 end] {
+    foreach line [lrange $modulator_body 1 end] {
         if {[string trim $line] ne ".end"} {
             puts $deck $line
         }
@@ -200,7 +200,6 @@ proc collect {folder name vin_mv code low span_mv} {
     if {$seconds eq ""} {
         error "$where: no transient analysis time in $folder/run.log"
     }
-    set wall [expr {([read_word [file join $folder ended]] - [read_word [file join $folder started]]) / 1e9}]
 
     if {[catch {measure::read_wave [file join $folder wave.txt]} wave]} {
         error "$where: $wave"
@@ -228,7 +227,7 @@ proc collect {folder name vin_mv code low span_mv} {
         v2_peak_v [measure::peak_difference $times [measure::column $wave v(xdut.v2p)] \
             [measure::column $wave v(xdut.v2n)] $window_start $window_end] \
         idd_ma [expr {-1000.0 * [measure::window_mean $times $supply $zero $window_start $window_end]}] \
-        cpu_s $seconds wall_s $wall]
+        cpu_s $seconds]
     puts "run $name: vin $vin_mv mV, code $code, low $low: [dict get $result density] density,\
         [format %.4f [dict get $result recovered_mv]] mV recovered,\
         [format %.4f [dict get $result applied_mv]] mV applied, $seconds s"

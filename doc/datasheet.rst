@@ -123,21 +123,24 @@ Operating conditions
 
 The DAC pulse lasts exactly the clock's low time, so the gain follows the duty cycle: a
 clock low for 49% of the period reads the input 2% high. The ±0.1% duty tolerance adds
-0.2% to the gain error budget, which grows from 0.7% to 0.9% on both ranges. The duty
-bench runs the modulator with the clock low for 49.9% of the period (duty_error below).
+0.2% to the gain error budget, which grows from 0.7% to 0.9% on both ranges. At tt the
+modulator job also runs ±0.5 of full scale with the clock low for 49.9% of the period
+(duty_error below).
 
 Performance
 -----------
 
 Every figure below comes from the ``signoff run`` of ``bash .ci/run`` in a fresh clone of
-commit ba229ab with an empty HOME, on 2026-12-25. It exited 0 after 3021 s, and
+commit 33335ea with an empty HOME, on 2026-12-26. It exited 0 after 2197 s, and
 signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. "Extracted" is
 the extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" is the block's own schematic; "model" is the real-number model with parameters
 from the block run at tt; "logic" is the calibration block in Icarus or through the stock
 OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss (1.7 V, -40 °C, resistors and capacitors
-high) and ff (1.9 V, 85 °C, low), and mismatch samples run at tt. The slow and fast timing
-corners are the flow's own (see Calibration). Every row is met.
+high) and ff (1.9 V, 85 °C, low), and mismatch samples run at tt. At ss and ff the
+modulator is trimmed with a bridge offset of +3.1 mV on ±160 mV and -2.6 mV on ±40 mV, so
+its rows there are read at trim codes 20 and 42. The slow and fast timing corners are the
+flow's own (see Calibration). Every row is met.
 
 .. list-table::
    :header-rows: 1
@@ -205,13 +208,13 @@ corners are the flow's own (see Calibration). Every row is met.
      - extracted
    * - recovered_error
      - ≤ 2%
-     - 0.17%
-     - ss, ±160 mV
+     - 0.45%
+     - ss, ±40 mV
      - extracted
    * - offset_trimmed
      - ≤ 0.3 mV
-     - 0.024 mV
-     - ff, ±160 mV
+     - 0.084 mV
+     - ss, ±40 mV
      - extracted
    * - offset_sigma
      - ≤ 2.5 mV
@@ -300,8 +303,8 @@ corners are the flow's own (see Calibration). Every row is met.
      - schematic
    * - fullscale_error
      - ≤ 2%
-     - 0.22%
-     - ff, ±160 mV
+     - 1.23%
+     - ss, ±40 mV
      - extracted
    * - offset_injected
      - ≤ 0.3 mV
@@ -502,26 +505,31 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Model bench, tt
+   * - Modulator job, tt
      - ±160 mV
      - ±40 mV
    * - agreement_pct_fs (±Vfs/2, at most 0.5%)
      - 0.061% of full scale
      - 0.045% of full scale
-   * - Difference at +Vfs
-     - 0.030% of full scale
-     - 0.091% of full scale
-   * - Peak |v1| at +Vfs, transistors and model
-     - 0.316 V, 0.341 V
-     - 0.122 V, 0.073 V
-   * - Peak |v2| at +Vfs, transistors and model
-     - 0.229 V, 0.201 V
-     - 0.127 V, 0.043 V
+   * - Worst difference over ±0.5, ±0.75 and ±1.0 of full scale
+     - 0.061% of full scale
+     - 0.136% of full scale, at -Vfs
+   * - Peak |v1| at ±Vfs, transistors and model
+     - 0.404 V, 0.380 V
+     - 0.135 V, 0.073 V
+   * - Peak |v2| at ±Vfs, transistors and model
+     - 0.315 V, 0.271 V
+     - 0.162 V, 0.051 V
 
-On ±40 mV the transistors' peak swings are larger than the model's, by about 50 mV on v1
-and 85 mV on v2, while their recovered inputs agree to 0.09% of full scale. We have not
-traced that difference. It does not scale with the range as a DAC level would, and both
-swings stay far below the limits.
+Both peaks are read over the same measured window: the model's after each half-period
+update, where its extremes lie, and the transistors' over the whole waveform. The model's
+testbench used to read only the values that the rising edges left. Reading both edges
+raised the model's peaks on ±40 mV by at most 7 mV (the model alone with the tt
+parameters of one block run on the extracted core), so the edges explain little of the
+difference. On ±40 mV the transistors still swing about 60 mV more on v1 and 110 mV more on
+v2 at full scale, while the recovered inputs agree to 0.14% of full scale. We have not
+traced that difference. It does not scale with the range as a DAC level would, and every
+swing stays far below the limits.
 
 Noise
 -----
@@ -552,7 +560,7 @@ Area
 ----
 
 The drawn first integrator is 491.4 µm by 267.0 µm, 131,200 µm² (redzo_int1.area_um2 of
-the CI run of ba229ab, extracted layout). The other blocks are not drawn yet. We estimated them
+the CI run of 33335ea, extracted layout). The other blocks are not drawn yet. We estimated them
 by reading each schematic's device sizes (MOS gate area times three for diffusion and
 contacts, resistor bars with their pitch and heads, MIM units with their spacing) and
 scaling the sum by 1.53, the ratio of the drawn core's area to the same sum over its own

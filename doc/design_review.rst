@@ -5,14 +5,18 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 plan and working cases by hand and with an ideal loop model. A second reading of the plan
 added two cases (11 and 12). A reading of the landed schematic design and of the revised
 plan for the drawn core added cases 13 to 17, and a reading of the plan for the model and
-the calibration logic added cases 18 to 23. Every finding was taken into the plan or the
-design. The table gives the failing case, its severity, the fix, the test or run that
+the calibration logic added cases 18 to 23. A reading of the plan for the next stage and
+of the landed design's sign-off cost added cases 24 and 25. Every finding was taken into
+the plan or the design. The table gives the failing case, its severity, the fix, the test or run that
 covers it and its result. Results of cases 1 to 12 are schematic figures from the
 `signoff run` of `bash .ci/run` in a fresh clone of commit b0a1fb1. Results of cases 13
 to 17 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit 38082a8,
 with the first integrator extracted and the other blocks as schematics. Results of cases
 18 to 23 come from the `signoff run` of `bash .ci/run` in a fresh clone of commit ba229ab,
-which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
+which ended in SIGNOFF PASS. Those runs were made on 2026-12-25. Results of cases 24 and
+25, and of the cases whose benches were merged into the modulator job (4, 5, 11, 12, 16,
+17 and 18), come from `bash .ci/run` in a fresh clone of commit 33335ea on 2026-12-26,
+which ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -51,15 +55,16 @@ which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
      - The bridge fed from the IP's vdd adds 1.8 mA to the supply current.
      - supply_current fails.
      - The bridge has its own source at {vdd}. idd_ma is the IP's own vdd source.
-     - function bench
-     - Met. 0.405 mA at tt with the bridge on its own source.
+     - modulator job at tt
+     - Met. 0.415 mA at tt with the bridge on its own source.
    * - 5
      - On ±40 mV, 1.2% gain error and a 0.275 mV trim residual add to 2.6% at -20 mV.
      - recovered_error and function_typ fail on ±40 mV.
      - Gain error held to 0.7% on both ranges. Rin and every Rdac are one 40 kΩ unit,
        Vref = 0.8 V, and the trim code rounds.
-     - modulator and function benches, both ranges
-     - Met. function_typ 0.20% at worst (±40 mV), recovered_error 0.33% at worst (ff, ±40 mV).
+     - modulator job, both ranges, every corner
+     - Met. function_typ 0.13% at worst (tt, ±160 mV), recovered_error 0.45% at worst (ss,
+       ±40 mV, where the trim residual of 0.084 mV is 0.44% of the 20 mV input).
    * - 6
      - The loop swings were understated. At ff OTA1 needed 1.1 V differential with
        Cint = 12 pF.
@@ -101,8 +106,9 @@ which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
      - Wrong density at full scale, seen by no row.
      - Transients at +Vfs and -Vfs on both ranges at ss and ff, held to 2% by the project
        row fullscale_error.
-     - fullscale bench
-     - Met. 0.17% at worst (ss, ±160 mV). Peak |v1| 0.70 V and |v2| 0.98 V differential at full scale (ff, ±160 mV).
+     - modulator job, ±1.0 of full scale at every corner
+     - Met. 1.23% at worst (ss, ±40 mV, trimmed with the -2.6 mV bridge offset). Peak
+       |v1| 0.80 V differential (ff, ±160 mV) and |v2| 1.12 V (ff, ±40 mV).
    * - 12
      - The DAC pulse equals the CLK-low time, so the gain follows the clock's duty cycle,
        and the port table gave no tolerance. With CLK low for 49% a 20 mV input reads 2%
@@ -110,8 +116,8 @@ which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
      - recovered_error depends on a clock the IP does not control.
      - The port table states that CLK is low for 50% ±0.1% of the period, and the gain
        budget takes the 0.2% that this allows. One run at the limit.
-     - duty bench, CLK low 49.9%, project row duty_error
-     - Met. 0.25% at worst (±160 mV), against 0.2% expected from the duty alone.
+     - modulator job at tt, CLK low 49.9%, project row duty_error
+     - Met. 0.32% at worst (±160 mV), against 0.2% expected from the duty alone.
    * - 13
      - The schematic names res_high_po at w = 1 µm and MIM squares of 50 to 63 µm, which
        no generator of the kit draws, so netgen cannot pair the drawn devices with it.
@@ -146,9 +152,10 @@ which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
      - Without mismatch every corner trims to code 32, so a trim DAC that settles wrongly
        in the loop at ss or ff meets offset_trimmed.
      - A trim fault at the corners is seen by no row.
-     - The injected bench unbalances the bridge by +3.1 mV on ±160 mV and -2.6 mV on
-       ±40 mV, trims, and holds the residual to 0.3 mV (project row offset_injected).
-     - injected bench, ss and ff, both ranges
+     - The modulator job at ss and ff unbalances the bridge by +3.1 mV on ±160 mV and
+       -2.6 mV on ±40 mV, trims, and holds the residual to 0.3 mV (project row
+       offset_injected), then runs its DC points on that trim.
+     - modulator job, ss and ff, both ranges
      - Met. Codes 20 and 42 at both corners, residual 0.084 mV at worst (ss, ±40 mV).
    * - 17
      - The largest generator MIM is 1.82 pF, so twelve units give 21.8 pF and OTA1 swings
@@ -156,20 +163,20 @@ which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
      - fullscale_error and recovered_error at ff at risk.
      - 13 units a side (23.6 pF; the drawn array adds about 1 pF a side between the
        plates).
-     - fullscale bench at ss and ff
-     - Met. fullscale_error 0.22% at worst (ff, ±160 mV). Peak |v1| 0.84 V differential
-       at full scale (ff, ±160 mV).
+     - modulator job, ±1.0 of full scale at every corner
+     - Met. fullscale_error 1.23% at worst (ss, ±40 mV). Peak |v1| 0.80 V differential
+       (ff, ±160 mV).
    * - 18
      - The model's parameters had no output limit, so an OTA1 that clips at full scale
        would still give the model a clean SNDR.
      - sndr and model_agreement blind to clipping.
      - The model clips each integrator where its amplifier's incremental gain has fallen
-       to a tenth, read from DC sweeps in the block run, and the model bench runs +Vfs on
-       transistors and model and prints both peak swings.
-     - model bench, both ranges
-     - Met. Limits 1.46 V and 1.58 V differential. At +Vfs on ±160 mV the transistors
-       swing 0.32 V (v1) and 0.23 V (v2), the model 0.34 V and 0.20 V, and the recovered
-       inputs differ by 0.03% of full scale (0.09% on ±40 mV).
+       to a tenth, read from DC sweeps in the block run, and the modulator job at tt runs
+       the model at ±1.0 of full scale beside the transistors and prints both peak swings.
+     - modulator job at tt, both ranges
+     - Met. Limits 1.46 V and 1.58 V differential. At ±Vfs on ±160 mV the transistors
+       swing 0.40 V (v1) and 0.32 V (v2), the model 0.38 V and 0.27 V, and the recovered
+       inputs differ by 0.03% of full scale (0.14% on ±40 mV).
    * - 19
      - A model offset typed in would let the search on the model see another offset than
        the transistors have.
@@ -217,4 +224,34 @@ which ended in SIGNOFF PASS. All runs were made on 2026-12-25.
      - ``make unit``
      - Met. 129 Tcl cases pass, and 48 of 49 Python cases. The 49th is a listed miss, a
        spectrum case whose tolerance is tighter than one record's spread (doc/failures.rst).
-
+   * - 24
+     - About 92 modulator transients, every job trimming again before its points and
+       starting all its points at once, so 17 to 20 runs shared the 8 cores and CI took 50
+       to 66 minutes. The ratiometric range would add about 26 transients.
+     - The specification's 30-minute aim is missed, and more so with each later piece.
+     - One job a corner and range trims once and runs every DC point of its corner (tt:
+       ±0.5, ±0.75, ±1.0, ±0.5 at 49.9% CLK low and the model at the same points; ss and
+       ff: ±0.5 and ±1.0 with the injected bridge offsets). Every ngspice run of a command
+       bench goes through one pool of a run a core on the machine. Solver settings are
+       taken only where runs at ss and ff on both ranges give the same weighted density,
+       measured with 8 in flight.
+     - README bench table and budget from the CI run, and the CI time
+     - Not met on time. 72 transients (from 92) and the pool full from the start to
+       1,500 s; CI took 2,197 s (36.6 minutes) against the 30-minute aim, with every row
+       met and SIGNOFF PASS on both configurations. No solver setting gave the same
+       density at ss and ff on both ranges (KLU moved it at three of four), so none was
+       taken, and a transient still costs 171 s with 8 in flight.
+   * - 25
+     - A merged job runs up to 12 transients in series on a 2-core machine, and one failed
+       run voids every row of its corner and range.
+     - A slow or loaded machine loses whole corners.
+     - ``minutes = 60`` for each command bench, from the worst count on 2 cores. The pool
+       gives every waiting job a run before any job gets a second, and among equal ranks
+       the longer chain first. A failed run names its corner, range, input, code and CLK-low
+       fraction.
+     - bench/pool.tcl and bench/runs.tcl, their unit tests (tests/runs.test), the bench
+       table
+     - Met. Pool runs in flight at most 8 on 8 cores (9 with signoff's own decks); every
+       job longest 1,861 s, against 60 minutes; the unit tests of the pool's order, share,
+       limit, stale slots and failure pass, and a failed run's message names its corner,
+       range, input, code and CLK-low fraction.

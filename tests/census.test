@@ -40,8 +40,8 @@ proc two_jobs {} {
     set deck [file join $top spec ota2 tt]
     write_case [file join $deck run.log.cmd] "cd .\n"
     write_case [file join $deck run.log] "log\n"
-    file mtime [file join $deck run.log.cmd] [expr {1000000000 + 3}]
-    file mtime [file join $deck run.log] [expr {1000000000 + 7}]
+    file mtime [file join $deck run.log.cmd] [expr {1000000000 + 8}]
+    file mtime [file join $deck run.log] [expr {1000000000 + 9}]
 }
 
 test census-known {counts, sums, walls and peaks of two jobs and a deck} -body {
@@ -49,8 +49,8 @@ test census-known {counts, sums, walls and peaks of two jobs and a deck} -body {
     census $top
 } -result [list \
     "modulator      2 jobs   3 transients       37 s   1 decks     10 s    0 signoff runs      0 s  wall     50 s  pool peak 3" \
-    "ota2           1 jobs   0 transients        0 s   0 decks      0 s    1 signoff runs      4 s  wall      4 s  pool peak 1" \
-    "all runs in flight at most 3"]
+    "ota2           1 jobs   0 transients        0 s   0 decks      0 s    1 signoff runs      1 s  wall      1 s  pool peak 1" \
+    "pool runs in flight at most 3, with signoff's own deck runs at most 4"]
 
 test census-peak-ends-first {a run that ends as another starts is not counted with it} -body {
     list [peak {{0 10} {10 20}}] [peak {{10 20} {0 10}}] [peak {{0 10} {5 20} {6 7}}]

@@ -36,16 +36,17 @@ the list in `signoff/pending`, which `make test` prints first.
 ## Results
 
 All figures come from the `signoff run` of `bash .ci/run` in a fresh clone of commit
-ba229ab with an empty HOME, on 2026-12-25. It exited 0 after 3021 s, and both
-signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS. The run of 6ecb707
-before it gave the same table. "Extracted" means the
+33335ea with an empty HOME, on 2026-12-26. It exited 0 after 2197 s, and both
+signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS. "Extracted" means the
 extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V,
 -40 °C, res and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at
-tt. The noise figure is an estimate from .noise with the DAC held, because ngspice has no
-periodic noise analysis. "Model" rows run the real-number model with parameters from the
-block run at the same corner, and "logic" rows the calibration block in Icarus or through
-the flow.
+tt. At ss and ff the modulator job trims with a bridge offset of +3.1 mV on ±160 mV and
+-2.6 mV on ±40 mV, so recovered_error, offset_trimmed and fullscale_error there are read
+with the trim away from code 32 (codes 20 and 42). The noise figure is an estimate from
+.noise with the DAC held, because ngspice has no periodic noise analysis. "Model" rows run
+the real-number model with parameters from the block run at the same corner, and "logic"
+rows the calibration block in Icarus or through the flow.
 
 | Row | Limit | Worst, where (range over the runs) | Source |
 |---|---|---|---|
@@ -59,20 +60,20 @@ the flow.
 | bias_startup | ≤ 20 µs | 8.7 µs at ss (7.3 to 8.7) | schematic |
 | function_typ | ≤ 2% | 0.13% at tt, ±160 mV (0.10 on ±40 mV) | extracted |
 | supply_current | ≤ 0.8 mA | 0.415 mA at tt | extracted |
-| recovered_error | ≤ 2% | 0.17% at ss, ±160 mV (0.02 to 0.17) | extracted |
-| offset_trimmed | ≤ 0.3 mV | 0.024 mV at ff, ±160 mV | extracted |
+| recovered_error | ≤ 2% | 0.45% at ss, ±40 mV (0.07 to 0.45) | extracted |
+| offset_trimmed | ≤ 0.3 mV | 0.084 mV at ss, ±40 mV (0.000 to 0.084) | extracted |
 | offset_sigma | ≤ 2.5 mV | 0.34 mV, tt, 8 samples, ±160 mV (0.26 on ±40 mV) | extracted |
 | offset_trimmed_mismatch | ≤ 0.3 mV | 0.15 mV, tt, 8 samples a range | extracted |
 | range_ratio | 3.96 to 4.04 | 3.992 to 4.003, tt, 16 samples, in both configurations | extracted |
-| noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.56 to 2.17) | 6 s |
+| noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.56 to 2.17) | extracted, estimate from .noise |
 | model_agreement | ≤ 0.5% of full scale | 0.061% at tt, ±160 mV (0.045 on ±40 mV) | model against extracted |
 | sndr (stretch) | ≥ 85 dB | 93.7 dB at tt, full-scale sine | model |
-| calibration | ≤ 1 step | 1 step at tt, 148 of 150 landings on the nearest code | 677 s (2 runs), plus the block run and 75 calibrations in cocotb |
+| calibration | ≤ 1 step | 1 step at tt, 148 of 150 landings on the nearest code | model and logic, offsets from the extracted core |
 | reset_unknown | 0 | 0 | logic, Icarus |
 | flow_drc, flow_antenna | 0 | 0 and 0 | logic, OpenROAD flow |
 | setup_slack_slow, setup_slack_fast | ≥ 0 ns | 386.0 ns and 387.4 ns, 5% derate | logic, OpenROAD flow |
 | hold_slack_slow, hold_slack_fast | ≥ 0 ns | 0.865 ns and 0.196 ns, 5% derate | logic, OpenROAD flow |
-| fullscale_error (project) | ≤ 2% | 0.22% at ff, ±160 mV (0.01 to 0.22) | extracted |
+| fullscale_error (project) | ≤ 2% | 1.23% at ss, ±40 mV (0.08 to 1.23), every corner | extracted |
 | offset_injected (project) | ≤ 0.3 mV | 0.084 mV at ss, ±40 mV (0.019 to 0.084) | extracted |
 | duty_error (project) | ≤ 2% | 0.32% at tt, ±160 mV, CLK low 49.9% | extracted |
 | ota1_tail_margin (project) | ≥ 50 mV | 188 mV at ss | extracted |
@@ -88,15 +89,29 @@ the flow.
 
 Every row above is met, and so are the trim span and zero, comparator sign, range gating
 and DOUT rows not shown (see `build/signoff/redzo/spec/table.md` after a run, or the
-datasheet). `signoff/pending` is empty. The figures of the rows that were built before
-this run are the same, to every printed digit, as in the CI runs of 38082a8 and 3255edf.
+datasheet). `signoff/pending` is empty. Every row that the merged modulator job does not
+judge has the same figure, to every printed digit, as in the CI run of ba229ab, and so do
+function_typ, supply_current, model_agreement, duty_error, offset_sigma and
+offset_trimmed_mismatch. At ss and ff the errors grew with the trim away from code 32 (see
+below), where the fullscale job at code 32 of ba229ab read at most 0.22% at any corner. The
+peak swings there are large (v2 0.99 V differential at ss on ±40 mV, 1.10 V at ff on
+±160 mV and 1.12 V at ff on ±40 mV, same run).
 
-The modulator at tt, from the function bench of that run:
+The modulator from the modulator job of that run, recovered minus applied input (less the
+bridge offset at ss and ff) in % of the applied input:
 
-| Range | Trim code | Worst error of -0.75, -0.5, +0.5, +0.75 of full scale | Supply current |
-|---|---|---|---|
-| ±40 mV | 32 | 0.10% | 0.414 mA |
-| ±160 mV | 32 | 0.13% | 0.415 mA |
+| Corner, range | Trim code | -1.0 | -0.75 | -0.5 | +0.5 | +0.75 | +1.0 of full scale | Supply current |
+|---|---|---|---|---|---|---|---|---|
+| tt, ±40 mV | 32 | +0.081 | -0.093 | -0.103 | +0.011 | +0.032 | -0.035 | 0.414 mA |
+| tt, ±160 mV | 32 | -0.078 | -0.128 | -0.070 | +0.070 | +0.087 | +0.109 | 0.415 mA |
+| ss, ±40 mV | 42 | -0.220 | | -0.448 | -0.430 | | -1.228 | 0.370 mA |
+| ss, ±160 mV | 20 | -0.115 | | -0.070 | +0.249 | | +0.174 | 0.371 mA |
+| ff, ±40 mV | 42 | -0.196 | | -0.228 | -0.170 | | -0.446 | 0.474 mA |
+| ff, ±160 mV | 20 | -0.085 | | -0.234 | +0.096 | | +0.184 | 0.474 mA |
+
+At ss on ±40 mV every point reads about 0.087 mV low, the residual of the trim (0.084 mV,
+offset_trimmed), which is 0.44% of a 20 mV input; the +1.0 point reads a further 1.0% low.
+We have not traced that gain loss yet.
 
 ## Drawn core
 
@@ -127,12 +142,12 @@ spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the modulator at typical on both ranges: the trim, then -0.75, -0.5, +0.5 and +0.75 of full scale, printing each run's density and recovered input. |
+| `make sim` | Draws the core, then runs the modulator job at typical on both ranges: the trim, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9%, and the model at the same points. Each run is printed with its range as it ends, and the figures and rows at the end. |
 | `make layout` | Draws the first integrator into build/gds/redzo_int1.gds. |
 | `make unit` | Runs the unit tests of the bench measurements, the decks' arithmetic, the logic benches' report readers and the spectrum. |
 | `make test` | Runs `make unit`, draws the core, then runs `signoff run` on each configuration in `signoff/`. |
-| `make plots` | Runs the ota1, noise, model_sndr, function and model benches at tt and draws the datasheet's curves into doc/ (doc/plots.py). |
-| `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the fullscale job at two, written to doc/crossings.rst. |
+| `make plots` | Draws the core, runs the ota1, noise, model_sndr and modulator benches at tt and draws the datasheet's curves into doc/ (doc/plots.py). |
+| `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the modulator job at two, written to doc/crossings.rst. |
 
 ## Ports
 
@@ -149,7 +164,8 @@ spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 The DAC pulse lasts exactly the CLK-low time, so the converter's gain follows the clock's
 duty cycle. A clock low for 49% of the period reads a 20 mV input 2% high. The 0.1%
 tolerance costs 0.2% of gain, which takes the gain budget from 0.7% to 0.9% on both
-ranges. The duty bench runs the modulator with CLK low for 49.9% of the period.
+ranges. At typical the modulator job also runs ±0.5 of full scale with CLK low for 49.9%
+of the period (duty_error).
 
 On chip the trim code comes from the calibration block (rtl/redzo_cal.sv), which searches
 each range's code over shorted inputs in 49,536 clock cycles (48.4 ms); doc/datasheet.rst
@@ -159,52 +175,111 @@ from the density with shorted inputs: code = 32 - round(offset / 0.25 mV). The s
 benches also run the neighbouring code on the residual's side and keep the smaller
 residual, as the search's last bit would. The trim DAC's unit sources carry 3 nA, and its
 gate loop settles it after power-up. When the modulator's measured window opens, 41.75 µs
-after the supply ramp starts, its output at code 63 is within 0.18% of its operating point
-at every corner (trim bench, schematic).
+after the supply ramp starts (bench/window.spice, which the modulator runs and the trim
+deck both read), its output at code 63 is within 0.18% of its operating point at every
+corner (trim bench, schematic).
 
 ## Benches
 
-Each bench is a plain ngspice deck in `bench/`, except the modulator benches, which
-`bench/modulator.tcl` runs as separate transients (the trim run needs the offset measured
-before it; the points after the trim run in parallel, one ngspice thread each), and the
-model benches, which `bench/model.tcl` runs. Times are from the CI run of ba229ab on 8
-cores: ngspice seconds summed over every run of a bench, read from the run folders' file
-times for the decks and from each transient's own timer for the modulator and model
-benches. Up to about 20 ngspice runs shared the 8 cores, so a transient that takes 105 s
-alone took 200 to 600 s there. For model_sndr, reset and flow the time is the whole
-command's.
+Each block bench is a plain ngspice deck in `bench/`. The modulator benches are command
+jobs: `bench/modulator.tcl` runs the modulator job (one a corner and range) and the offset
+job (one a mismatch sample and range), and `bench/model.tcl` the calibration and sndr
+jobs. Both runners source `bench/runs.tcl`, which writes each run's deck and folder, trims,
+runs the DC points and the block deck, and reads the model. A modulator transient covers a
+10 µs supply ramp, 32 settling cycles and 256 measured cycles (bench/window.spice).
 
-| Bench | What it runs | Runs | ngspice time |
+| Job | Runs, in series | Where |
+|---|---|---|
+| modulator, tt | raw at code 32, then the trimmed and neighbour codes where needed, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9% and the block deck side by side, then the model at the six points of half CLK low | tt, 2 ranges |
+| modulator, ss and ff | as tt with a bridge offset of +3.1 mV (±160 mV) or -2.6 mV (±40 mV), then ±0.5 and ±1.0 of full scale; errors against the applied input less the bridge offset | ss and ff, 2 ranges |
+| offset | raw at code 32, then the trimmed and neighbour codes where needed | tt, 8 samples, 2 ranges |
+| calibration | both ranges' raw runs at code 32 and the block deck side by side, then 75 calibrations in cocotb on the model | tt |
+| model_sndr | the block deck and the noise deck side by side, then a full-scale sine of 2^18 cycles on the model and its spectrum | tt |
+
+Every ngspice run of these jobs goes through one pool (bench/pool.tcl) shared by every job
+on the machine, the fault copies' too: at most as many runs in flight as the machine has
+cores (nproc), less the ngspice runs of signoff's own decks. A slot is a file in
+/tmp/redzo-pool made as a hard link, which fails where it exists, and names its job's pid
+and start time, so a slot whose job has died is free again. A waiting job keeps a ticket
+with its waiting runs, its serial stages left and the time it began to wait. Every job
+ranks its k-th waiting run by the runs it holds plus k, so each job gets a run before any
+gets a second, then puts the longer chain first and the earlier ticket first, and starts
+the runs of its own that fall among the free slots. A job polls every 0.5 s and prints
+each run as it ends. A failed run names its corner, range, input, code and CLK-low
+fraction, and ends the job's other runs. Each command bench has `minutes = 60`: on 2
+cores a tt job shares the pool with one other job and runs up to 12 transients in series
+at about 3 minutes each (36 minutes).
+
+The CI run of 33335ea on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
+clone. Transient CPU time is each transient's own timer summed; a deck's time is its wall
+time. Wall time runs from the first job's start to the last job's end. The pool never held
+more than 8 runs; with signoff's own deck runs, which start outside it, 9 were in flight at
+most.
+
+| Bench | Jobs | Transients | Transient CPU time | Decks in the pool | Wall time | Most pool runs in flight |
+|---|---|---|---|---|---|---|
+| modulator | 6 (3 corners, 2 ranges) | 42 | 7,016 s | 2 block decks, 284 s | 1,473 s | 7 |
+| offset | 16 (8 samples, 2 ranges) | 28 | 4,857 s | | 1,861 s | 7 |
+| calibration | 1 | 2 | 413 s | 1 block deck, 157 s | 309 s, with 61 s of cocotb | 3 |
+| model_sndr | 1 | | | block and noise decks, 158 s | 166 s, with the 2^18-cycle sine | 2 |
+| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 184 s of deck time in all | |
+| reset, flow | 2 | | | | under 1 s and 228 s | |
+
+The 72 transients took 171 s each on average with 8 in flight (167 s in the modulator
+jobs, 173 s in the offset jobs), against 164 s for one alone on this machine (tt, ±160 mV,
+shorted input).
+
+### Solver settings
+
+A transient of the extracted core has 32,000 to 38,000 timepoints at the 20 ns maximum
+step, most of them at the clock and switch edges. We ran one transient at +0.5 of full
+scale at code 32 at ss and ff on both ranges with each setting, eight at once on the 8
+cores, and compared the weighted density over the 256 measured cycles with the run
+without the setting (Sparse 1.3, ngspice's default tolerances). A setting is taken only
+where all four densities are the same. None was.
+
+| Setting | CPU time a transient at ss 160, ss 40, ff 160, ff 40 mV | Density change at ss 160, ss 40, ff 160, ff 40 mV | Taken |
 |---|---|---|---|
-| ota1 | loop gain and A of OTA1 in its integrator, int2 as its load, both ranges | 3 corners | 12 s |
-| ota2 | loop gain of OTA2 in its integrator, the comparator as its load | 3 corners | under 1 s |
-| bias | V-to-I loop gain and start-up from a supply ramp | 3 corners | 6 s |
-| dacratio | full-scale DAC currents of both ranges into held virtual grounds | 16 samples, in each configuration | 17 s in redzo.toml, 20 s in redzo_int1.toml |
-| noise | .noise of bias, int1, trim DAC and int2 with the DAC held; one 40 kΩ unit against 4kTR | 3 corners, 2 ranges | 6 s |
-| trim | transfer at codes 0, 31, 32, 33, 63, gate loop, start-up | 3 corners, 16 samples | 49 s |
-| comp | decision time and sign at 1 mV | 3 corners | 32 s |
-| rzctl | pulse width, dead time, range gating, DOUT | 3 corners | 28 s |
-| offset | shorted input at code 32, then at the trimmed code | 16 samples | 5713 s (28 runs) |
-| injected | as offset with a bridge offset of +3.1 mV or -2.6 mV | ss and ff, 2 ranges | 1832 s (8 runs) |
-| modulator | trim, then ±Vfs/2 | 3 corners, 2 ranges | 9371 s (18 runs) |
-| function | trim, then -0.75, -0.5, +0.5, +0.75 of Vfs | tt, 2 ranges | 6033 s (10 runs) |
-| fullscale | trim, then +Vfs and -Vfs | ss and ff, 2 ranges | 3325 s (12 runs) |
-| duty | as modulator with CLK low for 49.9% | tt, 2 ranges | 990 s (6 runs) |
-| model | block run for the model's parameters; trim, then ±Vfs/2 and +Vfs on transistors and on the model | tt, 2 ranges | 2328 s (8 runs), plus 2 block runs |
-| model_sndr | block run and .noise, then a full-scale sine of 2^18 cycles on the model and its spectrum | tt | 116 s |
-| calibration | block run and both ranges' offsets at code 32 on transistors, then the search in cocotb on the model, 75 calibrations | tt | 677 s (2 runs), plus the block run and 75 calibrations in cocotb |
-| reset | Icarus reset test of the calibration logic | once | 1 s |
-| flow | stock OpenROAD flow on the calibration logic, then timing at each corner | once | 178 s |
+| none | 188, 181, 151, 152 s | | |
+| `.options klu` | 154, 153, 125, 122 s | 0, +0.00012, -0.00012, -0.00061 | no |
+| `.options klu chgtol=1e-13` | 112, 109, 106, 100 s | +0.00036, +0.00073, +0.00036, +0.00085 | no |
+| `.options klu chgtol=1e-13 trtol=10` | 105, 110, 92, 87 s | -0.0142, -0.0101, -0.00012, +0.0021 | no |
 
-A modulator transient covers a 10 µs supply ramp, 32 settling cycles and 256 measured
-cycles. With the extracted core it takes about 105 s alone (the schematic took about 90 s
-alone). The CI run of ba229ab took 50 minutes (3021 s), above the 30 we aim at and within
-the 120-minute limit: 44 minutes for the rows of signoff/redzo.toml, 5 for its faults and
-under a minute for signoff/redzo_int1.toml. Before the model and logic benches came in,
-CI took 37 and 49 minutes (commits 38082a8 and 3255edf). Halving the settling cycles from
-64 saved less than the extra devices of the extracted core cost: its input pair and loads
-come out as one device a finger, 166 MOS in place of 45. The model and calibration benches
-add ten transients and three block runs at tt.
+A density step is 2/16,512 (0.00012), one bit at the ends of the window. The last row
+moves the input read at ss on ±160 mV by 2.8 mV. Shorter runs alone (tt, ±160 mV, the
+first 40 µs) screened abstol = 1e-10, vntol = 1e-5, reltol = 2e-3 and chgtol = 1e-12 with
+KLU, which saved 19% to 40% of the CPU time there. They were not run whole, because each
+adds to KLU's change of the arithmetic and moved the timepoints or the iterations further.
+
+### Budget
+
+| Term | Time in the CI run of 33335ea |
+|---|---|
+| Set-up (.ci/setup, Python environment from the pip cache) | 13 s |
+| Unit tests | 26 s |
+| Layout | 2 s |
+| signoff/redzo.toml, rows | 1,871 s |
+| of which the pool's runs at 8 in flight: 72 transients and 5 decks, 12,885 CPU-s | 1,611 s at 8 cores |
+| of which the tail, from 1,500 s on, with 1 to 4 runs in flight | about 260 s lost |
+| of which the flow, the model's sine and cocotb, run beside the pool | 228 s, 166 s and 61 s |
+| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 257 s |
+| signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | 28 s |
+| Whole run | 2,197 s (36.6 minutes) |
+
+The run misses the specification's 30-minute aim by 6.6 minutes. The transients are the
+whole of it: with the pool full from start to 1,500 s, the only levers left were the
+CPU time a transient and the tail, and no solver setting passed the density test below.
+At 171 s a transient, 72 transients need 25.6 minutes of 8 cores before the faults, the
+set-up and the tail; about 130 s a transient would be needed. The tail is the last three
+offset jobs, which signoff starts last (its rows' order) and which run the raw, trimmed
+and neighbour codes in series.
+
+The ratiometric range will add about 26 transients, 74 minutes of CPU at 171 s each, so
+about 9 minutes on 8 cores (about 46 minutes in all). On 2 cores a transient takes about
+160 s (two in flight), so today's 72 transients and 5 decks need about 100 minutes, the
+faults about 10 and the rest about 3: about 113 minutes, inside CI's 120-minute limit by
+little. With the ratiometric range the run would take about 148 minutes on 2 cores, past
+the limit, unless the CPU time a transient falls.
 
 Four planted faults run in CI, each a patch applied to a copy of the project:
 
@@ -231,7 +306,7 @@ the crossings was met.
 | model/ | the real-number model of the modulator |
 | flow/ | the OpenROAD flow's configuration and the calibration logic's constraints |
 | layout/ | the Magic script of the drawn core and one script a part; png.py draws its picture |
-| bench/ | ngspice decks, the modulator runner `modulator.tcl` and its measurements `measure.tcl`, the model runner `model.tcl` with its block deck and testbench tops, the cocotb calibration test, the spectrum, the reset and flow benches with their report readers `logic.tcl`, the crossings runner and its configuration |
+| bench/ | ngspice decks; the runners `modulator.tcl` (modulator and offset jobs) and `model.tcl` (calibration and sndr jobs), which share `runs.tcl` (run folders, decks, trim, DC points, block run and model points), `pool.tcl` (the run pool), `measure.tcl` (density, recovered input, waveform reading) and `window.spice` (clock and window); the block deck and testbench tops of the model, the cocotb calibration test, the spectrum, the reset and flow benches with their report readers `logic.tcl`, the census of a run's cost `census.tcl`, the follower that prints `make sim`'s runs `follow.tcl`, the crossings runner and its configuration |
 | signoff/ | the two configurations, the copies of the specification's limits, and `pending` |
 | tests/ | unit tests of the measurements and of the decks' arithmetic, their cases, and planted faults |
 | doc/ | the datasheet and its curves (plots.py), design review, design failures, the crossings record, the layout picture |
