@@ -602,8 +602,8 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (doc/plots.py) from the typical runs of the ota1,
-noise, model_sndr, function and model benches, run with the benches of commit 6ecb707,
-whose CI run gave the same table as that of ba229ab.
+noise, model_sndr and modulator benches, run with the benches of commit 60e8060, whose
+figures are those of the CI run of 33335ea.
 
 .. figure:: ota1_loop.png
 
@@ -622,7 +622,8 @@ whose CI run gave the same table as that of ba229ab.
 .. figure:: transfer.png
 
    Error of the recovered input against the applied input on ±160 mV at tt, code 32:
-   transistor points of the function bench (extracted core) and a sweep of the model.
+   the six transistor points of the modulator job (extracted core) and a sweep of the
+   model.
 
 .. figure:: redzo_int1.png
 

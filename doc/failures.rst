@@ -131,6 +131,9 @@ Benches
   it took its size from ``nproc``, which honours OMP_NUM_THREADS before the affinity mask,
   and signoff sets OMP_NUM_THREADS=1 for a command bench. The pool now runs ``nproc`` with
   OMP_NUM_THREADS and OMP_THREAD_LIMIT unset.
+- **make sim printed its runs only at the end.** The first follower piped ``tail -F``
+  into awk, and the machine's awk (mawk) reads a pipe in blocks, so the run lines came
+  out when the job ended. bench/follow.tcl now reads the job's logs once a second.
 - **Solver settings that move the bitstream.** With 8 transients in flight, ``.options
   klu`` took 15% to 20% less CPU time but changed the weighted density over the 256
   measured cycles at three of four points (+0.5 of full scale at code 32, ss and ff on both

@@ -90,9 +90,9 @@ rows the calibration block in Icarus or through the flow.
 Every row above is met, and so are the trim span and zero, comparator sign, range gating
 and DOUT rows not shown (see `build/signoff/redzo/spec/table.md` after a run, or the
 datasheet). `signoff/pending` is empty. Every row that the merged modulator job does not
-judge has the same figure, to every printed digit, as in the CI run of ba229ab, and so do
-function_typ, supply_current, model_agreement, duty_error, offset_sigma and
-offset_trimmed_mismatch. At ss and ff the errors grew with the trim away from code 32 (see
+judge has the figure that this README gave from the CI run of ba229ab, to every digit
+printed there (read against this run's spec/table.md), and so do function_typ,
+supply_current, model_agreement, duty_error, offset_sigma and offset_trimmed_mismatch. At ss and ff the errors grew with the trim away from code 32 (see
 below), where the fullscale job at code 32 of ba229ab read at most 0.22% at any corner. The
 peak swings there are large (v2 0.99 V differential at ss on ±40 mV, 1.10 V at ff on
 ±160 mV and 1.12 V at ff on ±40 mV, same run).
@@ -142,7 +142,7 @@ spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Draws the core, then runs the modulator job at typical on both ranges: the trim, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9%, and the model at the same points. Each run is printed with its range as it ends, and the figures and rows at the end. |
+| `make sim` | Draws the core, then runs the modulator job at typical on both ranges: the trim, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9%, and the model at the same points. Each run is printed with its range as it ends, and the figures and rows at the end; 9 to 14 minutes on 8 cores. |
 | `make layout` | Draws the first integrator into build/gds/redzo_int1.gds. |
 | `make unit` | Runs the unit tests of the bench measurements, the decks' arithmetic, the logic benches' report readers and the spectrum. |
 | `make test` | Runs `make unit`, draws the core, then runs `signoff run` on each configuration in `signoff/`. |
@@ -226,8 +226,9 @@ most.
 | reset, flow | 2 | | | | under 1 s and 228 s | |
 
 The 72 transients took 171 s each on average with 8 in flight (167 s in the modulator
-jobs, 173 s in the offset jobs), against 164 s for one alone on this machine (tt, ±160 mV,
-shorted input).
+jobs, 173 s in the offset jobs), against 164 s for one alone on the machine of that run
+(tt, ±160 mV, shorted input). The same transient took 105 to 119 s alone in earlier
+measurements on other machines, so the run's time follows the machine by up to 1.5.
 
 ### Solver settings
 
