@@ -110,8 +110,13 @@ proc pool::take {} {
 
 # ngspice runs on the machine that no slot accounts for (signoff's own deck runs).
 proc pool::others {held} {
-    if {[catch {exec pgrep -x ngspice} text]} {
-        return 0
+    # pgrep exits 1 when nothing matches; any other failure is an error.
+    if {[catch {exec pgrep -x ngspice} text options]} {
+        lassign [dict get $options -errorcode] kind - code
+        if {$kind eq "CHILDSTATUS" && $code == 1} {
+            return 0
+        }
+        error "pgrep failed: $text"
     }
     set count 0
     foreach pid [split [string trim $text]] {

@@ -202,4 +202,13 @@ test pool-others-counted {ngspice runs that no slot of this pool holds are count
     expr {[pool::others {}] >= 0}
 } -result 1
 
+test pool-others-no-pgrep {a pgrep that cannot run fails instead of counting none} -setup {
+    set saved $::env(PATH)
+    set ::env(PATH) [file join $scratch no_such_folder]
+} -body {
+    pool::others {}
+} -cleanup {
+    set ::env(PATH) $saved
+} -returnCodes error -match glob -result "pgrep failed: *"
+
 cleanupTests
