@@ -16,7 +16,7 @@ with the first integrator extracted and the other blocks as schematics. Results 
 which ended in SIGNOFF PASS. Those runs were made on 2026-12-25. Results of cases 24 and
 25, and of the cases whose benches were merged into the modulator job (4, 5, 11, 12, 16,
 17 and 18), come from `bash .ci/run` in a fresh clone of commit 33335ea on 2026-12-26,
-which ended in SIGNOFF PASS.
+which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s.
 
 .. list-table::
    :header-rows: 1

@@ -43,7 +43,9 @@ extracted netlist of the drawn first integrator with the other blocks as schemat
 -40 °C, res and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at
 tt. At ss and ff the modulator job trims with a bridge offset of +3.1 mV on ±160 mV and
 -2.6 mV on ±40 mV, so recovered_error, offset_trimmed and fullscale_error there are read
-with the trim away from code 32 (codes 20 and 42). The noise figure is an estimate from
+with the trim away from code 32 (codes 20 and 42). The CI run of 7c9b192, the last commit
+that changes a bench, gave the same table to every printed digit (exit 0 after 2376 s,
+SIGNOFF PASS on both configurations). The noise figure is an estimate from
 .noise with the DAC held, because ngspice has no periodic noise analysis. "Model" rows run
 the real-number model with parameters from the block run at the same corner, and "logic"
 rows the calibration block in Icarus or through the flow.
@@ -267,7 +269,10 @@ adds to KLU's change of the arithmetic and moved the timepoints or the iteration
 | signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | 28 s |
 | Whole run | 2,197 s (36.6 minutes) |
 
-The run misses the specification's 30-minute aim by 6.6 minutes. The transients are the
+The run misses the specification's 30-minute aim by 6.6 minutes. The CI run of 7c9b192 on
+the same machine took 2,376 s (39.6 minutes): its transients took 186 s (offset jobs) and
+194 s (modulator jobs) each, 8% to 16% more than in the run of 33335ea, and its rows 2,045 s,
+faults 252 s and set-up with unit tests 45 s. The transients are the
 whole of it: with the pool full from start to 1,500 s, the only levers left were the
 CPU time a transient and the tail, and no solver setting passed the density test below.
 At 171 s a transient, 72 transients need 25.6 minutes of 8 cores before the faults, the
