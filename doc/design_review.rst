@@ -236,11 +236,12 @@ which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s.
        taken only where runs at ss and ff on both ranges give the same weighted density,
        measured with 8 in flight.
      - README bench table and budget from the CI run, and the CI time
-     - Not met on time. 72 transients (from 92) and the pool full from the start to
-       1,500 s; CI took 2,197 s (36.6 minutes) against the 30-minute aim, with every row
-       met and SIGNOFF PASS on both configurations. No solver setting gave the same
-       density at ss and ff on both ranges (KLU moved it at three of four), so none was
-       taken, and a transient still costs 171 s with 8 in flight.
+     - Not met on time. 72 transients (from 92), and the pool full until the last offset
+       jobs. CI took 2,197 s (36.6 minutes; 2,376 s in the run of 7c9b192) against the
+       30-minute aim, with every row met and SIGNOFF PASS on both configurations. No
+       solver setting gave the same density at ss and ff on both ranges (KLU moved it at
+       three of four), so none was taken, and a transient still costs 171 to 191 s with 8
+       in flight.
    * - 25
      - A merged job runs up to 12 transients in series on a 2-core machine, and one failed
        run voids every row of its corner and range.
@@ -251,7 +252,7 @@ which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s.
        fraction.
      - bench/pool.tcl and bench/runs.tcl, their unit tests (tests/runs.test), the bench
        table
-     - Met. Pool runs in flight at most 8 on 8 cores (9 with signoff's own decks); every
-       job longest 1,861 s, against 60 minutes; the unit tests of the pool's order, share,
-       limit, stale slots and failure pass, and a failed run's message names its corner,
-       range, input, code and CLK-low fraction.
+     - Met. At most 8 pool runs in flight on 8 cores (9 with signoff's own decks). The
+       longest job took 1,861 s (2,035 s in the run of 7c9b192) against 60 minutes. The
+       unit tests of the pool's order, share, limit, stale slots and failure pass, and a
+       failed run's message names its corner, range, input, code and CLK-low fraction.

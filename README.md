@@ -212,7 +212,7 @@ fraction, and ends the job's other runs. Each command bench has `minutes = 60`: 
 cores a tt job shares the pool with one other job and runs up to 12 transients in series
 at about 3 minutes each (36 minutes).
 
-The CI run of 33335ea on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
+The CI run of 7c9b192 on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
 clone. Transient CPU time is each transient's own timer summed; a deck's time is its wall
 time. Wall time runs from the first job's start to the last job's end. The pool never held
 more than 8 runs; with signoff's own deck runs, which start outside it, 9 were in flight at
@@ -220,17 +220,18 @@ most.
 
 | Bench | Jobs | Transients | Transient CPU time | Decks in the pool | Wall time | Most pool runs in flight |
 |---|---|---|---|---|---|---|
-| modulator | 6 (3 corners, 2 ranges) | 42 | 7,016 s | 2 block decks, 284 s | 1,473 s | 7 |
-| offset | 16 (8 samples, 2 ranges) | 28 | 4,857 s | | 1,861 s | 7 |
-| calibration | 1 | 2 | 413 s | 1 block deck, 157 s | 309 s, with 61 s of cocotb | 3 |
-| model_sndr | 1 | | | block and noise decks, 158 s | 166 s, with the 2^18-cycle sine | 2 |
-| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 184 s of deck time in all | |
-| reset, flow | 2 | | | | under 1 s and 228 s | |
+| modulator | 6 (3 corners, 2 ranges) | 42 | 8,146 s | 2 block decks, 284 s | 1,609 s | 7 |
+| offset | 16 (8 samples, 2 ranges) | 28 | 5,219 s | | 2,035 s | 6 |
+| calibration | 1 | 2 | 380 s | 1 block deck, 146 s | 286 s, with 65 s of cocotb | 3 |
+| model_sndr | 1 | | | block and noise decks, 150 s | 159 s, with 8 s for the 2^18-cycle sine | 2 |
+| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 203 s of deck time in all | |
+| reset, flow | 2 | | | | under 1 s and 210 s | |
 
-The 72 transients took 171 s each on average with 8 in flight (167 s in the modulator
-jobs, 173 s in the offset jobs), against 164 s for one alone on the machine of that run
-(tt, ±160 mV, shorted input). The same transient took 105 to 119 s alone in earlier
-measurements on other machines, so the run's time follows the machine by up to 1.5.
+The 72 transients took 191 s each on average with 8 in flight (194 s in the modulator
+jobs, 186 s in the offset jobs). In the CI run of 33335ea on the same machine they took
+171 s (167 s and 173 s), and one alone took 164 s there (tt, ±160 mV, shorted input). The
+same transient took 105 to 119 s alone in earlier measurements on other machines, so the
+run's time follows the machine by up to 1.5.
 
 ### Solver settings
 
@@ -256,36 +257,33 @@ adds to KLU's change of the arithmetic and moved the timepoints or the iteration
 
 ### Budget
 
-| Term | Time in the CI run of 33335ea |
-|---|---|
-| Set-up (.ci/setup, Python environment from the pip cache) | 13 s |
-| Unit tests | 26 s |
-| Layout | 2 s |
-| signoff/redzo.toml, rows | 1,871 s |
-| of which the pool's runs at 8 in flight: 72 transients and 5 decks, 12,885 CPU-s | 1,611 s at 8 cores |
-| of which the tail, from 1,500 s on, with 1 to 4 runs in flight | about 260 s lost |
-| of which the flow, the model's sine and cocotb, run beside the pool | 228 s, 166 s and 61 s |
-| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 257 s |
-| signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | 28 s |
-| Whole run | 2,197 s (36.6 minutes) |
+| Term | CI run of 7c9b192 | CI run of 33335ea |
+|---|---|---|
+| Set-up (.ci/setup, Python environment from the pip cache) | 14 s | 13 s |
+| Unit tests | 31 s | 26 s |
+| Layout | 2 s | 2 s |
+| signoff/redzo.toml, rows | 2,045 s | 1,871 s |
+| of which the pool's runs: 72 transients and 5 decks | 14,325 CPU-s, 1,791 s at 8 cores | 12,885 CPU-s, 1,611 s at 8 cores |
+| of which the tail, with 1 to 4 runs in flight | about 250 s lost, from 1,680 s on | about 260 s lost, from 1,500 s on |
+| of which the flow, the model's sine and cocotb, run beside the pool | 210 s, 8 s and 65 s | 228 s, 8 s and 61 s |
+| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 252 s | 257 s |
+| signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | 30 s | 28 s |
+| Whole run | 2,376 s (39.6 minutes) | 2,197 s (36.6 minutes) |
 
-The run misses the specification's 30-minute aim by 6.6 minutes. The CI run of 7c9b192 on
-the same machine took 2,376 s (39.6 minutes): its transients took 186 s (offset jobs) and
-194 s (modulator jobs) each, 8% to 16% more than in the run of 33335ea, and its rows 2,045 s,
-faults 252 s and set-up with unit tests 45 s. The transients are the
-whole of it: with the pool full from start to 1,500 s, the only levers left were the
-CPU time a transient and the tail, and no solver setting passed the density test below.
-At 171 s a transient, 72 transients need 25.6 minutes of 8 cores before the faults, the
+Both runs miss the specification's 30-minute aim, by 7 to 10 minutes. The transients are
+the whole of it: with the pool full until the tail, the only levers left were the CPU time
+a transient and the tail, and no solver setting passed the density test below. At 171 to
+191 s a transient, 72 transients need 26 to 29 minutes of 8 cores before the faults, the
 set-up and the tail; about 130 s a transient would be needed. The tail is the last three
 offset jobs, which signoff starts last (its rows' order) and which run the raw, trimmed
 and neighbour codes in series.
 
-The ratiometric range will add about 26 transients, 74 minutes of CPU at 171 s each, so
-about 9 minutes on 8 cores (about 46 minutes in all). On 2 cores a transient takes about
-160 s (two in flight), so today's 72 transients and 5 decks need about 100 minutes, the
-faults about 10 and the rest about 3: about 113 minutes, inside CI's 120-minute limit by
-little. With the ratiometric range the run would take about 148 minutes on 2 cores, past
-the limit, unless the CPU time a transient falls.
+The ratiometric range will add about 26 transients, 74 to 82 minutes of CPU, so 9 to 10
+minutes on 8 cores (46 to 50 minutes in all). On 2 cores a transient takes about 160 s
+(two in flight), so today's 72 transients and 5 decks need about 100 minutes, the faults
+about 10 and the rest about 3: about 113 minutes, inside CI's 120-minute limit by little.
+With the ratiometric range the run would take about 148 minutes on 2 cores, past the
+limit, unless the CPU time a transient falls.
 
 Four planted faults run in CI, each a patch applied to a copy of the project:
 
