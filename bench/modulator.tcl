@@ -45,11 +45,9 @@ proc job_modulator {} {
         set results [lrange $results 0 end-1]
         print_parameters $p
     }
-    set errors {}
-    foreach result $results {
-        lappend errors [dict merge $result [dict create error_pct [point_error_pct $result $injected]]]
-    }
-    set results $errors
+    set results [lmap result $results {
+        dict merge $result [dict create error_pct [point_error_pct $result $injected]]
+    }]
     figure recovered_error_pct [worst_over $results $points {0.5 -0.5} 0.5 error_pct]
     figure fullscale_error_pct [worst_over $results $points {1.0 -1.0} 0.5 error_pct]
 

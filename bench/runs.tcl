@@ -77,16 +77,6 @@ proc spice_folder {name} {
     return $folder
 }
 
-proc read_word {path} {
-    if {![file exists $path]} {
-        return ""
-    }
-    set handle [open $path r]
-    set word [string trim [read $handle]]
-    close $handle
-    return $word
-}
-
 # An error or fatal line of an ngspice log fails.
 proc check_log {path what} {
     set handle [open $path r]
@@ -191,7 +181,7 @@ proc analysis_seconds {text} {
 proc collect {folder name vin_mv code low span_mv} {
     global stop_time period window_start window_end measured_cycles vdd
     set where [describe $name $vin_mv $code $low $span_mv]
-    set status [read_word [file join $folder status]]
+    set status [pool::read_file [file join $folder status]]
     if {$status ne "0"} {
         error "$where: ngspice failed in $folder (exit '$status')"
     }
@@ -358,11 +348,11 @@ proc deck_folder {name template extra} {
 }
 
 proc deck_log {folder name} {
-    set status [read_word [file join $folder status]]
+    set status [pool::read_file [file join $folder status]]
     if {$status ne "0"} {
         error "the $name run failed in $folder (exit '$status')"
     }
-    puts "deck $name: [expr {([read_word [file join $folder ended]] - [read_word [file join $folder started]]) / 1e9}] s"
+    puts "deck $name: [expr {([pool::read_file [file join $folder ended]] - [pool::read_file [file join $folder started]]) / 1e9}] s"
     return [check_log [file join $folder run.log] "the $name run"]
 }
 

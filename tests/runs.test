@@ -143,7 +143,7 @@ test pool-run-limit {four tasks on two cores: never more than two at once, each 
     set spans {}
     foreach task $tasks {
         set folder [lindex $task 0]
-        lappend spans [list [read_word $folder/started] [read_word $folder/ended]]
+        lappend spans [list [pool::read_file $folder/started] [pool::read_file $folder/ended]]
     }
     set most 0
     foreach span $spans {
