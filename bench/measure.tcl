@@ -150,6 +150,92 @@ proc measure::peak_difference {times a b t0 t1} {
     return $peak
 }
 
+# Root mean square of a - b over [t0, t1], trapezoidal in (a - b)^2.
+proc measure::rms_difference {times a b t0 t1} {
+    if {$t1 <= $t0} {
+        error "empty window $t0 to $t1"
+    }
+    set squares {}
+    foreach x $a y $b {
+        lappend squares [expr {($x - $y) ** 2}]
+    }
+    set mean [window_mean $times $squares [lrepeat [llength $times] 0.0] $t0 $t1]
+    return [expr {sqrt($mean)}]
+}
+
+# LOOP
+# Longest run of equal bits.
+proc measure::longest_run {bits} {
+    if {[llength $bits] == 0} {
+        error "no bits to read runs from"
+    }
+    set longest 0
+    set length 0
+    set previous ""
+    foreach b $bits {
+        if {$b ne "0" && $b ne "1"} {
+            error "bit '$b' is not 0 or 1"
+        }
+        set length [expr {$b eq $previous ? $length + 1 : 1}]
+        set longest [expr {max($longest, $length)}]
+        set previous $b
+    }
+    return $longest
+}
+
+# Cycles from the first clock edge until |a - b| stays within twice its peak over
+# [settled, end]: the cycle that holds the last point above that bound, counted from 1,
+# or 0 when no point after the first edge exceeds it.
+proc measure::startup_cycles {times a b first period settled end} {
+    if {$settled >= $end || $first >= $settled} {
+        error "start-up needs first < settled < end, got $first, $settled and $end"
+    }
+    set bound [expr {2.0 * [peak_difference $times $a $b $settled $end]}]
+    set last ""
+    set i [locate $times $first]
+    set stop [locate $times $end]
+    for {} {$i <= $stop} {incr i} {
+        set t [lindex $times $i]
+        if {$t >= $first && abs([lindex $a $i] - [lindex $b $i]) > $bound} {
+            set last $t
+        }
+    }
+    if {$last eq ""} {
+        return 0
+    }
+    return [expr {int(floor(($last - $first) / $period)) + 1}]
+}
+
+# PAIRED RUNS
+# Mean of b - a over runs paired by position.
+proc measure::paired_mean {a b} {
+    if {[llength $a] == 0 || [llength $a] != [llength $b]} {
+        error "paired runs need lists of one length, got [llength $a] and [llength $b]"
+    }
+    set sum 0.0
+    foreach x $a y $b {
+        if {![string is double -strict $x] || ![string is double -strict $y]} {
+            error "paired values '$x' and '$y' are not both numbers"
+        }
+        set sum [expr {$sum + $y - $x}]
+    }
+    return [expr {$sum / [llength $a]}]
+}
+
+# Least and greatest of a list of numbers.
+proc measure::spread {values} {
+    if {[llength $values] == 0} {
+        error "no values to take the spread of"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
 # TRIM
 # Code c adds (c - 32) lsb to the input, so an offset is cancelled by 32 - offset/lsb.
 proc measure::trim_code {offset_mv lsb_mv} {

@@ -1,4 +1,4 @@
-# Usage: tclsh bench/modulator.tcl modulator|offset
+# Usage: tclsh bench/modulator.tcl modulator|offset|paired [SETTING,...]
 
 source [file join [file dirname [info script]] runs.tcl]
 
@@ -104,6 +104,48 @@ proc job_offset {} {
     peaks $runs
 }
 
+# Solver settings that the paired runs of bench/solver.tcl judge against the reference,
+# the solver that ngspice takes by default.
+set settings {
+    reference {options {} step 20n}
+    klu {options klu step 20n}
+    klu_tolerances {options {klu abstol=1e-10 vntol=1e-5 chgtol=1e-12} step 20n}
+    klu_step {options klu step 50n}
+    klu_tolerances_step {options {klu abstol=1e-10 vntol=1e-5 chgtol=1e-12} step 50n}
+}
+
+# The reference and each setting at +0.5 of full scale and code 32, with the input moved
+# by a fraction of a microvolt, so that each pair of runs sees the same six inputs.
+proc job_paired {names} {
+    global settings
+    set span_mv [signoff_span]
+    set names [concat reference [lsearch -all -inline -not -exact [split $names ,] reference]]
+    foreach name $names {
+        if {![dict exists $settings $name]} {
+            error "unknown setting '$name': [dict keys $settings]"
+        }
+    }
+    set moves_uv {-0.2 -0.1 0.0 0.1 0.2 0.3}
+    set runs {}
+    foreach move $moves_uv {
+        foreach name $names {
+            lappend runs [list ${name}_$move [expr {0.5 * $span_mv + 1e-3 * $move}] 32 0.5 $span_mv \
+                [dict get $settings $name]]
+        }
+    }
+    set results [simulate_all $runs 1]
+    foreach move $moves_uv {
+        foreach name $names {
+            set results [lassign $results result]
+            puts [format "paired %s %s %.6f %.6f %d %d %.6f %.6f %.1f" $name $move \
+                [dict get $result recovered_mv] [dict get $result applied_mv] [dict get $result longest_run] \
+                [dict get $result startup_cycles] [dict get $result v1_rms_v] [dict get $result v2_rms_v] \
+                [dict get $result cpu_s]]
+        }
+    }
+    figure transients [llength $runs]
+}
+
 set job [lindex $argv 0]
 switch -- $job {
     modulator {
@@ -112,7 +154,10 @@ switch -- $job {
     offset {
         job_offset
     }
+    paired {
+        job_paired [lindex $argv 1]
+    }
     default {
-        error "unknown job '$job': modulator, offset"
+        error "unknown job '$job': modulator, offset, paired"
     }
 }

@@ -2,7 +2,9 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] pool.tcl]
 
 set lsb_mv 0.25
-set time_step 20n ;# gave the same bitstream as 10n at tt, in 3/4 of the time
+# Solver options and maximum step of every modulator transient. 20 ns gave the same
+# bitstream as 10 ns at tt, in 3/4 of the time.
+set solver {options {} step 20n}
 set pi 3.141592653589793
 
 proc environment {name} {
@@ -95,11 +97,15 @@ proc figure {name value} {
 }
 
 # MODULATOR RUNS
-# A run is {name vin_mv code low span_mv}. The mismatch draw is fixed by the header's
-# seed, so every run of one sample sees the same devices.
-proc prepare {name vin_mv code low span_mv} {
-    global root header netlist window_file time_step stop_time probes modulator_body
+# A run is {name vin_mv code low span_mv ?setting?}, where a setting stands in for the
+# solver dict. The mismatch draw is fixed by the header's seed, so every run of one
+# sample sees the same devices.
+proc prepare {name vin_mv code low span_mv {setting {}}} {
+    global root header netlist window_file stop_time probes modulator_body solver
     set folder [spice_folder $name]
+    if {$setting eq ""} {
+        set setting $solver
+    }
 
     set deck [open [file join $folder run.sp] w]
     puts $deck "* redzo modulator run $name"
@@ -117,11 +123,14 @@ proc prepare {name vin_mv code low span_mv} {
             puts $deck $line
         }
     }
+    if {[dict get $setting options] ne ""} {
+        puts $deck ".options [dict get $setting options]"
+    }
     puts $deck ".control"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
     puts $deck "save [join $probes { }]"
-    puts $deck "tran $time_step $stop_time uic"
+    puts $deck "tran [dict get $setting step] $stop_time uic"
     puts $deck "rusage trantime"
     puts $deck "wrdata wave.txt [join $probes { }]"
     puts $deck ".endc"
@@ -131,7 +140,7 @@ proc prepare {name vin_mv code low span_mv} {
 }
 
 # Where a run stands, for its messages.
-proc describe {name vin_mv code low span_mv} {
+proc describe {name vin_mv code low span_mv {setting {}}} {
     global corner
     return "run $name ($corner, $span_mv mV range, vin $vin_mv mV, code $code, CLK low $low)"
 }
@@ -178,8 +187,8 @@ proc analysis_seconds {text} {
     return $seconds
 }
 
-proc collect {folder name vin_mv code low span_mv} {
-    global stop_time period window_start window_end measured_cycles vdd
+proc collect {folder name vin_mv code low span_mv {setting {}}} {
+    global stop_time period window_start window_end measured_cycles vdd first_edge
     set where [describe $name $vin_mv $code $low $span_mv]
     set status [pool::read_file [file join $folder status]]
     if {$status ne "0"} {
@@ -208,19 +217,29 @@ proc collect {folder name vin_mv code low span_mv} {
     set bitstream [measure::bits $times $dout [expr {$window_start + 0.5 * $period}] $period \
         $measured_cycles [expr {$vdd / 2.0}]]
     set d [measure::density $bitstream]
+    set v1p [measure::column $wave v(xdut.v1p)]
+    set v1n [measure::column $wave v(xdut.v1n)]
+    set v2p [measure::column $wave v(xdut.v2p)]
+    set v2n [measure::column $wave v(xdut.v2n)]
+    set settled [expr {$window_end - $measured_cycles / 2 * $period}]
     set result [dict create \
         density $d \
         recovered_mv [measure::recovered_mv $d $span_mv] \
         applied_mv [expr {1000.0 * [measure::window_mean $times $inp $inn $window_start $window_end]}] \
-        v1_peak_v [measure::peak_difference $times [measure::column $wave v(xdut.v1p)] \
-            [measure::column $wave v(xdut.v1n)] $window_start $window_end] \
-        v2_peak_v [measure::peak_difference $times [measure::column $wave v(xdut.v2p)] \
-            [measure::column $wave v(xdut.v2n)] $window_start $window_end] \
+        v1_peak_v [measure::peak_difference $times $v1p $v1n $window_start $window_end] \
+        v2_peak_v [measure::peak_difference $times $v2p $v2n $window_start $window_end] \
+        v1_rms_v [measure::rms_difference $times $v1p $v1n $window_start $window_end] \
+        v2_rms_v [measure::rms_difference $times $v2p $v2n $window_start $window_end] \
+        longest_run [measure::longest_run $bitstream] \
+        startup_cycles [measure::startup_cycles $times $v2p $v2n $first_edge $period $settled $window_end] \
         idd_ma [expr {-1000.0 * [measure::window_mean $times $supply $zero $window_start $window_end]}] \
         cpu_s $seconds]
     puts "run $name: vin $vin_mv mV, code $code, low $low: [dict get $result density] density,\
         [format %.4f [dict get $result recovered_mv]] mV recovered,\
         [format %.4f [dict get $result applied_mv]] mV applied, $seconds s"
+    puts "loop $name: longest run [dict get $result longest_run],\
+        start-up [dict get $result startup_cycles] cycles,\
+        v1 rms [format %.4f [dict get $result v1_rms_v]] V, v2 rms [format %.4f [dict get $result v2_rms_v]] V"
     return $result
 }
 

@@ -246,4 +246,87 @@ test worst-steps-short {a landing without its nearest code fails} -body {
     measure::worst_steps {{32}}
 } -returnCodes error -result "landing '32' is not a found and a nearest code"
 
+# LOOP
+test rms-square-wave {a - b of +0.3 and -0.1 V for equal times has rms sqrt(0.05), whatever the sign} -body {
+    set times {0.0 0.999e-6 1.0e-6 1.999e-6 2.0e-6}
+    set a {0.3 0.3 -0.1 -0.1 -0.1}
+    set zero [lrepeat 5 0.0]
+    list [near [measure::rms_difference $times $a $zero 0.0 1.9995e-6] [expr {sqrt(0.05)}] 2e-4] \
+        [near [measure::rms_difference $times $zero $a 0.0 1.9995e-6] [expr {sqrt(0.05)}] 2e-4] \
+        [near [measure::rms_difference $times $a $zero 0.0 0.999e-6] 0.3 1e-12]
+} -result {1 1 1}
+
+test rms-empty-window {an empty window fails} -body {
+    measure::rms_difference {0 1} {0 1} {0 0} 1 1
+} -returnCodes error -match glob -result "empty window*"
+
+test longest-run {runs of ones and zeros, wherever the longest stands} -body {
+    list [measure::longest_run {1 0 0 0 1 1 0}] [measure::longest_run {0 1 1 1 1 0 0 0}] \
+        [measure::longest_run {1 0 1 0}] [measure::longest_run [lrepeat 9 1]]
+} -result {3 4 1 9}
+
+test longest-run-garbled {a bit that is not 0 or 1 fails} -body {
+    measure::longest_run {1 0 2}
+} -returnCodes error -result "bit '2' is not 0 or 1"
+
+test longest-run-empty {no bits fails} -body {
+    measure::longest_run {}
+} -returnCodes error -result "no bits to read runs from"
+
+# A v2 that swings to +1 V in cycle 6 from the first edge, then +-0.1 V; the last 128
+# cycles peak at 0.1 V, so the bound is 0.2 V.
+proc startup_wave {swing_cycle sign} {
+    set period 1e-6
+    set times {}
+    set values {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend times [expr {10e-6 + $k * $period + 0.5e-6}]
+        set level [expr {$k == $swing_cycle - 1 ? $sign * 1.0 : 0.1 * (($k % 2) ? 1 : -1)}]
+        lappend values $level
+    }
+    return [list [concat 0.0 $times] [concat [expr {$sign * 5.0}] $values]]
+}
+
+test startup-overload {the swing in cycle 6 ends the start-up there, either sign; the ramp before the first edge is not counted} -body {
+    set results {}
+    foreach sign {1 -1} {
+        lassign [startup_wave 6 $sign] times values
+        set zero [lrepeat [llength $times] 0.0]
+        lappend results [measure::startup_cycles $times $values $zero 10e-6 1e-6 82e-6 209.5e-6] \
+            [measure::startup_cycles $times $zero $values 10e-6 1e-6 82e-6 209.5e-6]
+    }
+    set results
+} -result {6 6 6 6}
+
+test startup-clean {a loop that never leaves twice its settled peak starts in 0 cycles} -body {
+    lassign [startup_wave 0 1] times values
+    measure::startup_cycles $times $values [lrepeat [llength $times] 0.0] 10e-6 1e-6 82e-6 209.5e-6
+} -result 0
+
+test startup-window {a settled span that does not follow the first edge fails} -body {
+    measure::startup_cycles {0 1} {0 0} {0 0} 5e-6 1e-6 4e-6 9e-6
+} -returnCodes error -match glob -result "start-up needs first < settled < end*"
+
+# PAIRED RUNS
+test paired-mean {setting minus reference, pair by pair, and its sign follows the order} -body {
+    list [near [measure::paired_mean {10.0 20.0 30.0} {10.5 19.0 31.0}] [expr {0.5 / 3}] 1e-12] \
+        [near [measure::paired_mean {10.5 19.0 31.0} {10.0 20.0 30.0}] [expr {-0.5 / 3}] 1e-12]
+} -result {1 1}
+
+test paired-mean-length {lists of unequal length fail} -body {
+    measure::paired_mean {1 2 3} {1 2}
+} -returnCodes error -result "paired runs need lists of one length, got 3 and 2"
+
+test paired-mean-garbled {a value that is not a number fails} -body {
+    measure::paired_mean {1 2} {1 x}
+} -returnCodes error -result "paired values '2' and 'x' are not both numbers"
+
+test spread {least and greatest, in any order} -body {
+    list [measure::spread {5 3 9 4}] [measure::spread {9 4 5 3}] [measure::spread {-0.2}]
+} -result {{3 9} {3 9} {-0.2 -0.2}}
+
+test spread-garbled {a value that is not a number fails, and so does none} -body {
+    list [catch {measure::spread {1 nan-ish}} message] $message [catch {measure::spread {}} message] $message
+} -result {1 {'nan-ish' is not a number} 1 {no values to take the spread of}}
+
 cleanupTests
