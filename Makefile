@@ -18,9 +18,9 @@ sim: setup layout
 	tclsh bench/follow.tcl $$job $(SIM_RUNS)/tt_span_40/command.log $(SIM_RUNS)/tt_span_160/command.log; \
 	wait $$job; status=$$?; cat build/sim.log; exit $$status
 
+UNIT := tclsh tests/run.tcl && build/venv/bin/python3 -m unittest discover -s tests -p 'test_*.py'
 unit:
-	tclsh tests/run.tcl
-	build/venv/bin/python3 -m unittest discover -s tests -p 'test_*.py'
+	$(UNIT)
 
 layout: build/gds/redzo_int1.gds
 
@@ -48,7 +48,23 @@ signoff: layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: setup unit signoff
+# The unit tests and the other configurations run beside signoff/redzo.toml, whose jobs
+# take most of the run, and their logs are printed after it ends.
+MAIN := signoff/redzo.toml
+BESIDE := $(filter-out $(MAIN),$(CONFIGS))
+test: setup layout
+	@cat signoff/pending
+	@mkdir -p build/beside
+	@{ $(UNIT); } > build/beside/unit.log 2>&1 & pids=$$!; \
+	for config in $(BESIDE); do \
+	    signoff run $$config > build/beside/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(MAIN); status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/beside/unit.log $(patsubst signoff/%.toml,build/beside/%.log,$(BESIDE)); do \
+	    echo "==== $$log"; cat $$log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
