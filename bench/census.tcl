@@ -51,7 +51,8 @@ proc bench_runs {folder} {
     set jobs {}
     foreach point [lsort [glob -nocomplain -type d -directory $folder *]] {
         if {[file exists [file join $point command.log]]} {
-            lappend jobs [list [changed [file join $point command.log.cmd]] [changed [file join $point command.log]]]
+            lappend jobs [list [changed [file join $point command.log.cmd]] [changed [file join $point command.log]] \
+                [file tail $folder]/[file tail $point]]
             foreach run [lsort [glob -nocomplain -type d -directory $point *]] {
                 if {[file exists [file join $run status]]} {
                     lassign [pool_run $run] start end cpu transient
@@ -62,7 +63,7 @@ proc bench_runs {folder} {
             set start [changed [file join $point run.log.cmd]]
             set end [changed [file join $point run.log]]
             lappend runs [list signoff $start $end [expr {$end - $start}]]
-            lappend jobs [list $start $end]
+            lappend jobs [list $start $end ""]
         }
     }
     return [list $runs $jobs]
@@ -90,6 +91,7 @@ proc census {top} {
     set every {}
     set pooled {}
     set lines {}
+    set commands {}
     foreach folder [lsort [glob -nocomplain -type d -directory [file join $top spec] *]] {
         lassign [bench_runs $folder] runs jobs
         if {[llength $jobs] == 0} {
@@ -106,6 +108,11 @@ proc census {top} {
                 lappend pooled [list $start $end]
             }
         }
+        foreach job $jobs {
+            if {[lindex $job 2] ne ""} {
+                lappend commands $job
+            }
+        }
         set first [tcl::mathfunc::min {*}[lmap job $jobs {lindex $job 0}]]
         set last [tcl::mathfunc::max {*}[lmap job $jobs {lindex $job 1}]]
         lappend lines [format "%-12s %3d jobs %3d transients %8.0f s  %2d decks %6.0f s  %3d signoff runs %6.0f s  wall %6.0f s  pool peak %d" \
@@ -117,6 +124,14 @@ proc census {top} {
         error "no bench run under $top/spec"
     }
     lappend lines "pool runs in flight at most [peak $pooled], with signoff's own deck runs at most [peak $every]"
+
+    # Each command job from the first run's start, in the order the jobs started.
+    set zero [tcl::mathfunc::min {*}[lmap span $every {lindex $span 0}] \
+        {*}[lmap job $commands {lindex $job 0}]]
+    foreach job [lsort -real -index 0 $commands] {
+        lassign $job start end name
+        lappend lines [format "job %-28s %6.0f s to %6.0f s" $name [expr {$start - $zero}] [expr {$end - $zero}]]
+    }
     return $lines
 }
 

@@ -50,7 +50,17 @@ test census-known {counts, sums, walls and peaks of two jobs and a deck} -body {
 } -result [list \
     "modulator      2 jobs   3 transients       37 s   1 decks     10 s    0 signoff runs      0 s  wall     50 s  pool peak 3" \
     "ota2           1 jobs   0 transients        0 s   0 decks      0 s    1 signoff runs      1 s  wall      1 s  pool peak 1" \
-    "pool runs in flight at most 3, with signoff's own deck runs at most 4"]
+    "pool runs in flight at most 3, with signoff's own deck runs at most 4" \
+    "job modulator/tt_span_40              0 s to     40 s" \
+    "job modulator/tt_span_160             2 s to     50 s"]
+
+test census-job-order {jobs listed by start, from the first run's start, whichever folder sorts first} -body {
+    two_jobs
+    file mtime [file join $top spec modulator tt_span_40 command.log.cmd] [expr {1000000000 + 6}]
+    lrange [census $top] end-1 end
+} -result [list \
+    "job modulator/tt_span_160             2 s to     50 s" \
+    "job modulator/tt_span_40              6 s to     40 s"]
 
 test census-peak-ends-first {a run that ends as another starts is not counted with it} -body {
     list [peak {{0 10} {10 20}}] [peak {{10 20} {0 10}}] [peak {{0 10} {5 20} {6 7}}]
