@@ -58,8 +58,17 @@ test judge-missing-setting {a setting that never ran fails} -body {
     judge [paired_records [paired_log 0.0 5]] klu_step
 } -returnCodes error -result "no runs of setting 'klu_step'"
 
-test report-missing-log {a point without its log fails} -body {
-    report [file join [pwd] build unit no_solver_runs] [file join [pwd] build unit solver.rst] abc
+test report-missing-log {a batch without its logs fails} -body {
+    set folder [file join [pwd] build unit solver_batch]
+    file mkdir $folder
+    set handle [open [file join $folder commit] w]
+    puts $handle abc1234
+    close $handle
+    report [list $folder] [file join [pwd] build unit solver.rst]
 } -returnCodes error -match glob -result "no log *command.log"
+
+test report-no-batch {no batch at all fails} -body {
+    report {} [file join [pwd] build unit solver.rst]
+} -returnCodes error -result "no batch of paired runs to report"
 
 cleanupTests
