@@ -112,8 +112,8 @@ set settings {
     klu_tolerances {options {klu abstol=1e-10 vntol=1e-5 chgtol=1e-12} step 20n}
     klu_step {options klu step 50n}
     klu_tolerances_step {options {klu abstol=1e-10 vntol=1e-5 chgtol=1e-12} step 50n}
-    klu_step30 {options klu step 30n}
-    klu_chgtol {options {klu chgtol=1e-13} step 20n}
+    step25 {options {} step 25n}
+    step30 {options {} step 30n}
 }
 
 # The reference and each setting at +0.5 of full scale and code 32, with the input moved
