@@ -142,6 +142,25 @@ Benches
   trtol = 10 moved the density at ss on ±160 mV by 0.014 (2.8 mV). No setting is taken,
   since each must give the same density at ss and ff on both ranges (README, Sign-off
   cost).
+- **A test that asked more than the density gives.** Moving the input by 0.1 µV moved the
+  weighted sum by up to 18 units at ff, so a setting judged by one run against one run
+  was refused by the density's own spread. Settings are now judged by paired runs
+  (bench/solver.tcl, doc/solver.rst): the reference and the setting at the same six
+  inputs at each of the four points, the mean difference in recovered input within
+  25 µV, and the mean of each loop figure within the reference's spread over its six
+  runs.
+- **KLU moves the loop figures.** Under the paired runs ``.options klu`` kept the
+  recovered input within 9 µV of the reference at every point and took 18% to 23% less
+  CPU time, but one of its six runs at ss on ±40 mV held a run of 6 equal bits where all
+  six reference runs held 5, and at ff on ±160 mV its rms of v1 and v2 over the window
+  (0.298 V and 0.192 V, mean of six) lay above the reference's spread (0.254 to 0.282 V
+  and 0.147 to 0.191 V). KLU is not taken. abstol = 1e-10, vntol = 1e-5 and
+  chgtol = 1e-12 with KLU took 44% to 51% less and read the input up to 2.4 mV low at ss,
+  and a 50 ns maximum step with KLU stretched the start-up at ss on ±160 mV to 41 cycles.
+- **make -n started a sign-off.** A recipe line that holds ``$(MAKE)`` runs even under
+  ``make -n``, so a dry run of the first ``make test`` that ran the unit tests beside the
+  sign-off through ``$(MAKE) unit`` started ``signoff run`` itself, which we stopped. The
+  recipe now runs the unit tests' commands directly.
 
 Model and calibration logic
 ---------------------------

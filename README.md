@@ -147,9 +147,10 @@ spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 | `make sim` | Draws the core, then runs the modulator job at typical on both ranges: the trim, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9%, and the model at the same points. Each run is printed with its range as it ends, and the figures and rows at the end; 9 to 14 minutes on 8 cores. |
 | `make layout` | Draws the first integrator into build/gds/redzo_int1.gds. |
 | `make unit` | Runs the unit tests of the bench measurements, the decks' arithmetic, the logic benches' report readers and the spectrum. |
-| `make test` | Runs `make unit`, draws the core, then runs `signoff run` on each configuration in `signoff/`. |
+| `make test` | Draws the core, then runs `signoff run` on signoff/redzo.toml with the unit tests and the other configurations in `signoff/` beside it, and prints their logs after it. Fails if any of them fails. |
 | `make plots` | Draws the core, runs the ota1, noise, model_sndr and modulator benches at tt and draws the datasheet's curves into doc/ (doc/plots.py). |
 | `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the modulator job at two, written to doc/crossings.rst. |
+| `tclsh bench/solver.tcl run SETTING,...` | Outside CI: paired runs of the reference solver and each named setting of bench/modulator.tcl at ss and ff on both ranges (bench/solver.toml), about 8 minutes of 8 cores a setting and 10 for the reference; `report` writes every batch under build/solver to doc/solver.rst. |
 
 ## Ports
 
@@ -310,7 +311,7 @@ the crossings was met.
 | model/ | the real-number model of the modulator |
 | flow/ | the OpenROAD flow's configuration and the calibration logic's constraints |
 | layout/ | the Magic script of the drawn core and one script a part; png.py draws its picture |
-| bench/ | ngspice decks; the runners `modulator.tcl` (modulator and offset jobs) and `model.tcl` (calibration and sndr jobs), which share `runs.tcl` (run folders, decks, trim, DC points, block run and model points), `pool.tcl` (the run pool), `measure.tcl` (density, recovered input, waveform reading) and `window.spice` (clock and window); the block deck and testbench tops of the model, the cocotb calibration test, the spectrum, the reset and flow benches with their report readers `logic.tcl`, the census of a run's cost `census.tcl`, the follower that prints `make sim`'s runs `follow.tcl`, the crossings runner and its configuration |
+| bench/ | ngspice decks; the runners `modulator.tcl` (modulator and offset jobs) and `model.tcl` (calibration and sndr jobs), which share `runs.tcl` (run folders, decks, trim, DC points, block run and model points), `pool.tcl` (the run pool), `measure.tcl` (density, recovered input, waveform reading) and `window.spice` (clock and window); the block deck and testbench tops of the model, the cocotb calibration test, the spectrum, the reset and flow benches with their report readers `logic.tcl`, the census of a run's cost `census.tcl`, the follower that prints `make sim`'s runs `follow.tcl`, the crossings runner and its configuration, and the paired solver runs `solver.tcl` with their configuration |
 | signoff/ | the two configurations, the copies of the specification's limits, and `pending` |
 | tests/ | unit tests of the measurements and of the decks' arithmetic, their cases, and planted faults |
 | doc/ | the datasheet and its curves (plots.py), design review, design failures, the crossings record, the layout picture |
