@@ -150,7 +150,7 @@ Benches
   25 µV, and the mean of each loop figure within the reference's spread over its six
   runs.
 - **KLU moves the loop figures.** Under the paired runs ``.options klu`` kept the
-  recovered input within 9 µV of the reference at every point and took 18% to 23% less
+  recovered input within 9.1 µV of the reference at every point and took 18% to 23% less
   CPU time, but one of its six runs at ss on ±40 mV held a run of 6 equal bits where all
   six reference runs held 5, and at ff on ±160 mV its rms of v1 and v2 over the window
   (0.298 V and 0.192 V, mean of six) lay above the reference's spread (0.254 to 0.282 V

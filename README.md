@@ -237,24 +237,34 @@ run's time follows the machine by up to 1.5.
 ### Solver settings
 
 A transient of the extracted core has 32,000 to 38,000 timepoints at the 20 ns maximum
-step, most of them at the clock and switch edges. We ran one transient at +0.5 of full
-scale at code 32 at ss and ff on both ranges with each setting, eight at once on the 8
-cores, and compared the weighted density over the 256 measured cycles with the run
-without the setting (Sparse 1.3, ngspice's default tolerances). A setting is taken only
-where all four densities are the same. None was.
+step, most of them at the clock and switch edges. A solver setting is judged by paired
+runs (`tclsh bench/solver.tcl`, record in doc/solver.rst): at +0.5 of full scale and
+code 32, at ss and ff on both ranges, the reference (ngspice's Sparse 1.3 with its default
+tolerances, 20 ns step) and the setting run at the same six inputs, the point moved by
+-0.2, -0.1, 0, +0.1, +0.2 and +0.3 µV, eight runs in flight. A setting is taken where, at
+every point, the mean of its six differences from the reference in recovered input is
+within 25 µV, and the mean over its six runs of each figure that the loop's rows read
+(the longest run of equal bits in the window, the start-up cycles, the rms of v1 and v2
+over the window) lies within the reference's own spread over its six runs. Two batches
+ran, of commits 6b5efb3 and cf3d70c, on the extracted core. No setting was taken, so
+every transient runs with the reference solver.
 
-| Setting | CPU time a transient at ss 160, ss 40, ff 160, ff 40 mV | Density change at ss 160, ss 40, ff 160, ff 40 mV | Taken |
-|---|---|---|---|
-| none | 188, 181, 151, 152 s | | |
-| `.options klu` | 154, 153, 125, 122 s | 0, +0.00012, -0.00012, -0.00061 | no |
-| `.options klu chgtol=1e-13` | 112, 109, 106, 100 s | +0.00036, +0.00073, +0.00036, +0.00085 | no |
-| `.options klu chgtol=1e-13 trtol=10` | 105, 110, 92, 87 s | -0.0142, -0.0101, -0.00012, +0.0021 | no |
+| Setting | Mean difference in recovered input at ss 40, ss 160, ff 40, ff 160 mV | Loop figures outside the reference's spread | CPU time against the reference | Taken |
+|---|---|---|---|---|
+| `.options klu` | +2.0, +0.0, +9.1, -4.0 µV | longest run at ss on ±40 mV (5.17 against 5), rms of v1 and v2 at ff on ±160 mV (0.298 V against 0.254 to 0.282 V, 0.192 V against 0.147 to 0.191 V) | -18% to -23% | no |
+| KLU, 50 ns step | +3.0, +24.2, +35.3, -12.1 µV | 13 of 16, start-up 41 cycles at ss on ±160 mV | -31% to -33% | no |
+| KLU, abstol = 1e-10, vntol = 1e-5, chgtol = 1e-12 | -2,422, -1,942, -66, -388 µV | 15 of 16 | -44% to -51% | no |
+| the same with a 50 ns step | -233, -1,179, +57, -581 µV | 14 of 16 | -58% to -66% | no |
+| 25 ns step | -10.1, +20.2, +59.6, +36.3 µV | 5 of 16, start-up 21 cycles at ss on ±40 mV | -4% to 0% | no |
+| 30 ns step | -2.0, +20.2, +45.4, -40.4 µV | 4 of 16, start-up 21 cycles at ss on ±40 mV | -10% to -5% | no |
 
-A density step is 2/16,512 (0.00012), one bit at the ends of the window. The last row
-moves the input read at ss on ±160 mV by 2.8 mV. Shorter runs alone (tt, ±160 mV, the
-first 40 µs) screened abstol = 1e-10, vntol = 1e-5, reltol = 2e-3 and chgtol = 1e-12 with
-KLU, which saved 19% to 40% of the CPU time there. They were not run whole, because each
-adds to KLU's change of the arithmetic and moved the timepoints or the iterations further.
+The reference's own spread over its six inputs is what a DC figure of one run can
+resolve. Over 0.5 µV of input the recovered input moved by 6.1 µV at ss on ±40 mV,
+24.2 µV at ss on ±160 mV, 54.5 µV at ff on ±40 mV and 96.9 µV at ff on ±160 mV (0.03%,
+0.03%, 0.27% and 0.12% of the applied input). The longest run was 5 at ss and 9 to 14 at
+ff, the start-up 0 cycles everywhere, and a transient took 178 to 223 s of CPU time (mean of six) with
+eight in flight. The same reference runs repeated to every printed digit in the second
+batch.
 
 ### Budget
 
