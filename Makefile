@@ -52,6 +52,14 @@ signoff: layout
 # take most of the run, and their logs are printed after it ends.
 MAIN := signoff/redzo.toml
 BESIDE := $(filter-out $(MAIN),$(CONFIGS))
+
+# signoff/redzo.toml runs 1.5 jobs a core. signoff starts the modulator jobs first, as its
+# rows come, and a job holds its place while it waits on the run pool, which keeps the
+# ngspice runs to one a core. At one job a core the offset jobs ran two at a time and the
+# last of them ended the rows. At 1.5 every short chain starts early, and on 2 cores the
+# longest job comes to about 43 of its 60 minutes by a count of its runs.
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+JOBS := $(shell expr $(CORES) \* 3 / 2)
 test: setup layout
 	@cat signoff/pending
 	@mkdir -p build/beside
@@ -59,7 +67,7 @@ test: setup layout
 	for config in $(BESIDE); do \
 	    signoff run $$config > build/beside/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	signoff run $(MAIN); status=$$?; \
+	signoff run -j $(JOBS) $(MAIN); status=$$?; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/beside/unit.log $(patsubst signoff/%.toml,build/beside/%.log,$(BESIDE)); do \
 	    echo "==== $$log"; cat $$log; \

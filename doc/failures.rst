@@ -157,6 +157,13 @@ Benches
   and 0.147 to 0.191 V). KLU is not taken. abstol = 1e-10, vntol = 1e-5 and
   chgtol = 1e-12 with KLU took 44% to 51% less and read the input up to 2.4 mV low at ss,
   and a 50 ns maximum step with KLU stretched the start-up at ss on ±160 mV to 41 cycles.
+- **The bench order did not move the jobs.** With the offset bench listed before the
+  modulator bench in signoff/redzo.toml, signoff still started the six modulator jobs
+  first (0 to 10 s) and the offset jobs two at a time behind them (12 s, then one as each
+  ended), since it starts the jobs as its rows come, and the modulator's rows come first
+  in the locked limits. The order was put back, and ``make test`` gives signoff 1.5 jobs
+  a core (``-j``), so that the offset jobs start beside the modulator jobs while the pool
+  still holds the ngspice runs to one a core.
 - **make -n started a sign-off.** A recipe line that holds ``$(MAKE)`` runs even under
   ``make -n``, so a dry run of the first ``make test`` that ran the unit tests beside the
   sign-off through ``$(MAKE) unit`` started ``signoff run`` itself, which we stopped. The
