@@ -131,9 +131,9 @@ Performance
 -----------
 
 Every figure below comes from the ``signoff run`` of ``bash .ci/run`` in a fresh clone of
-commit 33335ea with an empty HOME, on 2026-12-26. It exited 0 after 2197 s, and
-signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. The CI run of
-7c9b192, the last commit that changes a bench, gave the same table to every printed digit. "Extracted" is
+commit 548dcf4 with an empty HOME, on 2026-12-26. It exited 0 after 2,160 s, and
+signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. The CI runs of
+33335ea and 7c9b192 gave the same table to every printed digit. "Extracted" is
 the extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" is the block's own schematic; "model" is the real-number model with parameters
 from the block run at tt; "logic" is the calibration block in Icarus or through the stock
@@ -408,6 +408,7 @@ The calibration bench runs the block in Icarus under cocotb against the model at
 the transistors' own offsets at code 32 and an injected offset on each range: both ends of
 the trim span (+8.0 mV and -7.75 mV), half a step past each, and a sweep from -8.1 mV in
 0.23 mV steps, which falls at every fraction of a step. 75 calibrations give 150 landings.
+They run in five Icarus processes at once, each taking every fifth offset from reset.
 
 .. list-table::
    :header-rows: 1
@@ -561,7 +562,7 @@ Area
 ----
 
 The drawn first integrator is 491.4 µm by 267.0 µm, 131,200 µm² (redzo_int1.area_um2 of
-the CI run of 33335ea, extracted layout). The other blocks are not drawn yet. We estimated them
+the CI run of 548dcf4, extracted layout). The other blocks are not drawn yet. We estimated them
 by reading each schematic's device sizes (MOS gate area times three for diffusion and
 contacts, resistor bars with their pitch and heads, MIM units with their spacing) and
 scaling the sum by 1.53, the ratio of the drawn core's area to the same sum over its own
@@ -604,7 +605,7 @@ Curves
 
 The curves are drawn by ``make plots`` (doc/plots.py) from the typical runs of the ota1,
 noise, model_sndr and modulator benches, run with the benches of commit 60e8060, whose
-figures are those of the CI run of 33335ea.
+figures are those of the CI runs of 33335ea and 548dcf4.
 
 .. figure:: ota1_loop.png
 

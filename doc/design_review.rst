@@ -16,7 +16,11 @@ with the first integrator extracted and the other blocks as schematics. Results 
 which ended in SIGNOFF PASS. Those runs were made on 2026-12-25. Results of cases 24 and
 25, and of the cases whose benches were merged into the modulator job (4, 5, 11, 12, 16,
 17 and 18), come from `bash .ci/run` in a fresh clone of commit 33335ea on 2026-12-26,
-which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s.
+which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s. A reading
+of the sign-off cost after those runs added cases 26 to 28. Their results come from the
+paired solver runs of commits 6b5efb3 and cf3d70c (doc/solver.rst) and from `bash .ci/run`
+in a fresh clone of commit 548dcf4 on 2026-12-26, which ended in SIGNOFF PASS on both
+configurations in 2,160 s with the same table.
 
 .. list-table::
    :header-rows: 1
@@ -256,3 +260,52 @@ which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s.
        longest job took 1,861 s (2,035 s in the run of 7c9b192) against 60 minutes. The
        unit tests of the pool's order, share, limit, stale slots and failure pass, and a
        failed run's message names its corner, range, input, code and CLK-low fraction.
+   * - 26
+     - The solver test asked for more than the measurement can show: moving the input by
+       0.1 µV moved the weighted sum by up to 18 units at ff, and one run judged against the
+       range of four cannot pass a fair setting.
+     - The main CPU lever (KLU, 13% to 26% less CPU time) was refused by the test itself.
+     - Paired runs: the reference and the setting at the same six inputs (-0.2 to +0.3 µV)
+       at ss and ff on both ranges, eight in flight. A setting is taken where the mean of
+       its six differences in recovered input is within 25 µV at every point and the mean
+       of each loop figure (longest run, start-up, rms of v1 and v2) lies within the
+       reference's spread over its six runs.
+     - bench/solver.tcl and its tests (tests/solver.test), doc/solver.rst, the README's
+       solver table
+     - Run, none taken (batches of commits 6b5efb3 and cf3d70c, extracted core). The
+       reference repeats the recovered input to 6.1, 24.2, 54.5 and 96.9 µV at ss and ff on
+       ±40 and ±160 mV. KLU stayed within 9.1 µV at every point with 18% to 23% less CPU
+       time, but moved the longest run at ss on ±40 mV and the rms swings at ff on ±160 mV
+       outside that spread. The tolerances read the input up to 2.4 mV low, and the 25,
+       30 and 50 ns steps stretched the start-up to 21 to 41 cycles.
+   * - 27
+     - signoff starts the command jobs in order, one a core at a time, and a job holds its
+       place while it waits on the pool, so the six modulator jobs held six places for 19
+       to 28 minutes and the offset jobs with three runs in series ended the rows.
+     - About five minutes of the thirty lost to the tail.
+     - ``make test`` runs signoff/redzo.toml with ``-j`` at 1.5 times the cores, so the
+       offset jobs start beside the modulator jobs while the pool still holds the ngspice
+       runs to one a core, and the modulator jobs' DC points fill the pool to the end. On
+       2 cores the longest job comes to about 43 of its 60 minutes by a count of its runs.
+     - Each job's start and end in the README's bench table, from the census of the CI run
+     - Met for the order. With ``-j`` at 1.5 times the cores the six modulator jobs and six
+       offset jobs started within 16 s, the last offset job at 1,017 s, and the pool held 8
+       runs until 1,772 s of 1,903 s (CI run of 548dcf4). The rows took 1,904 s against
+       the pool's own 1,799 s of 8 cores. Listing the offset bench first had moved
+       nothing, since signoff starts the jobs as its rows come.
+   * - 28
+     - The faults rerun the calibration job twice, each with its 75 calibrations in cocotb
+       (65 s) after its transients and block deck, and the same 65 s sits on the
+       calibration job's path in the rows. KLU and the order alone leave the budget open.
+     - Five minutes of the thirty, half of it avoidable.
+     - The trim-steering fault stays on the calibration row. The calibrations run in five
+       Icarus processes at once, each taking every fifth offset, and their landings are
+       merged in the order of the offsets (tests/test_calibration.py). The unit tests and
+       signoff/redzo_int1.toml run beside signoff/redzo.toml.
+     - The faults' time in the README's budget, and the CI time
+     - The faults took 238 s (from 288 s), with 19 and 21 s of cocotb in the two
+       calibration jobs, and 14 s in the rows (from 65 s); the calibration still landed 148
+       of 150 searches on the nearest code and caught both faults (63 and 2 steps). CI took
+       2,160 s (36.0 minutes, CI run of 548dcf4) against 30 minutes: the pool's runs alone
+       fill 1,799 s at 192 s a transient, and no solver setting passed the paired test, so
+       the gap of 6 minutes stays open.

@@ -36,19 +36,27 @@ the list in `signoff/pending`, which `make test` prints first.
 ## Results
 
 All figures come from the `signoff run` of `bash .ci/run` in a fresh clone of commit
-33335ea with an empty HOME, on 2026-12-26. It exited 0 after 2197 s, and both
-signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS. "Extracted" means the
+548dcf4 with an empty HOME, on 2026-12-26, run alone on 8 cores. It exited 0 after
+2,160 s, both signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS, the
+lock matched and the four planted faults were caught. The table is the same to every
+printed digit as that of the CI runs of 33335ea and 7c9b192, since the transistor runs are
+unchanged. "Extracted" means the
 extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V,
 -40 °C, res and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at
 tt. At ss and ff the modulator job trims with a bridge offset of +3.1 mV on ±160 mV and
 -2.6 mV on ±40 mV, so recovered_error, offset_trimmed and fullscale_error there are read
-with the trim away from code 32 (codes 20 and 42). The CI run of 7c9b192, the last commit
-that changes a bench, gave the same table to every printed digit (exit 0 after 2376 s,
-SIGNOFF PASS on both configurations). The noise figure is an estimate from
+with the trim away from code 32 (codes 20 and 42). The noise figure is an estimate from
 .noise with the DAC held, because ngspice has no periodic noise analysis. "Model" rows run
 the real-number model with parameters from the block run at the same corner, and "logic"
 rows the calibration block in Icarus or through the flow.
+
+A DC figure of one transient resolves what the loop repeats to. At +0.5 of full scale and
+code 32, moving the input by 0.5 µV in six steps moved the recovered input by 6.1 µV at ss
+on ±40 mV, 24.2 µV at ss on ±160 mV, 54.5 µV at ff on ±40 mV and 96.9 µV at ff on ±160 mV
+(paired solver runs, reference, extracted; doc/solver.rst). So recovered_error and
+fullscale_error resolve about 0.03% at ss and 0.1% to 0.3% at ff. If a shorted input
+repeats as the half-scale point does, offset_trimmed resolves about 0.05 to 0.1 mV at ff.
 
 | Row | Limit | Worst, where (range over the runs) | Source |
 |---|---|---|---|
@@ -91,13 +99,12 @@ rows the calibration block in Icarus or through the flow.
 
 Every row above is met, and so are the trim span and zero, comparator sign, range gating
 and DOUT rows not shown (see `build/signoff/redzo/spec/table.md` after a run, or the
-datasheet). `signoff/pending` is empty. Every row that the merged modulator job does not
-judge has the figure that this README gave from the CI run of ba229ab, to every digit
-printed there (read against this run's spec/table.md), and so do function_typ,
-supply_current, model_agreement, duty_error, offset_sigma and offset_trimmed_mismatch. At ss and ff the errors grew with the trim away from code 32 (see
-below), where the fullscale job at code 32 of ba229ab read at most 0.22% at any corner. The
-peak swings there are large (v2 0.99 V differential at ss on ±40 mV, 1.10 V at ff on
-±160 mV and 1.12 V at ff on ±40 mV, same run).
+datasheet). `signoff/pending` is empty. The calibration landed 148 of its 150 searches on
+the nearest code, as before the calibrations were split over five processes. At ss and
+ff the errors grew with the trim away from code 32 (see below), where the fullscale job at
+code 32 of ba229ab read at most 0.22% at any corner. The peak swings there are large (v2
+0.99 V differential at ss on ±40 mV, 1.10 V at ff on ±160 mV and 1.12 V at ff on ±40 mV,
+same run).
 
 The modulator from the modulator job of that run, recovered minus applied input (less the
 bridge offset at ss and ff) in % of the applied input:
@@ -196,7 +203,7 @@ runs the DC points and the block deck, and reads the model. A modulator transien
 | modulator, tt | raw at code 32, then the trimmed and neighbour codes where needed, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9% and the block deck side by side, then the model at the six points of half CLK low | tt, 2 ranges |
 | modulator, ss and ff | as tt with a bridge offset of +3.1 mV (±160 mV) or -2.6 mV (±40 mV), then ±0.5 and ±1.0 of full scale; errors against the applied input less the bridge offset | ss and ff, 2 ranges |
 | offset | raw at code 32, then the trimmed and neighbour codes where needed | tt, 8 samples, 2 ranges |
-| calibration | both ranges' raw runs at code 32 and the block deck side by side, then 75 calibrations in cocotb on the model | tt |
+| calibration | both ranges' raw runs at code 32 and the block deck side by side, then 75 calibrations in cocotb on the model, in five Icarus processes of every fifth offset | tt |
 | model_sndr | the block deck and the noise deck side by side, then a full-scale sine of 2^18 cycles on the model and its spectrum | tt |
 
 Every ngspice run of these jobs goes through one pool (bench/pool.tcl) shared by every job
@@ -209,11 +216,17 @@ ranks its k-th waiting run by the runs it holds plus k, so each job gets a run b
 gets a second, then puts the longer chain first and the earlier ticket first, and starts
 the runs of its own that fall among the free slots. A job polls every 0.5 s and prints
 each run as it ends. A failed run names its corner, range, input, code and CLK-low
-fraction, and ends the job's other runs. Each command bench has `minutes = 60`: on 2
-cores a tt job shares the pool with one other job and runs up to 12 transients in series
-at about 3 minutes each (36 minutes).
+fraction, and ends the job's other runs.
 
-The CI run of 7c9b192 on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
+signoff starts the jobs as its rows come, so the six modulator jobs first, and a job holds
+its place while it waits on the pool. `make test` therefore runs signoff/redzo.toml with
+`-j` at 1.5 times the cores (12 on 8 cores). Then the offset jobs, short chains of runs in
+series, start beside the modulator jobs, and the pool still holds the ngspice runs to one
+a core. Each command bench has `minutes = 60`. On 2 cores three jobs share the pool, and a
+count of the runs of each job through the pool's order gives about 43 minutes for the
+longest, a modulator job at ss.
+
+The CI run of 548dcf4 on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
 clone. Transient CPU time is each transient's own timer summed; a deck's time is its wall
 time. Wall time runs from the first job's start to the last job's end. The pool never held
 more than 8 runs; with signoff's own deck runs, which start outside it, 9 were in flight at
@@ -221,18 +234,37 @@ most.
 
 | Bench | Jobs | Transients | Transient CPU time | Decks in the pool | Wall time | Most pool runs in flight |
 |---|---|---|---|---|---|---|
-| modulator | 6 (3 corners, 2 ranges) | 42 | 8,146 s | 2 block decks, 284 s | 1,609 s | 7 |
-| offset | 16 (8 samples, 2 ranges) | 28 | 5,219 s | | 2,035 s | 6 |
-| calibration | 1 | 2 | 380 s | 1 block deck, 146 s | 286 s, with 65 s of cocotb | 3 |
-| model_sndr | 1 | | | block and noise decks, 150 s | 159 s, with 8 s for the 2^18-cycle sine | 2 |
-| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 203 s of deck time in all | |
-| reset, flow | 2 | | | | under 1 s and 210 s | |
+| modulator | 6 (3 corners, 2 ranges) | 42 | 8,185 s | 2 block decks, 270 s | 1,898 s | 6 |
+| offset | 16 (8 samples, 2 ranges) | 28 | 5,279 s | | 1,859 s | 6 |
+| calibration | 1 | 2 | 364 s | 1 block deck, 138 s | 688 s, with 14 s of cocotb | 2 |
+| model_sndr | 1 | | | block and noise decks, 153 s | 363 s, with 8 s for the 2^18-cycle sine | 1 |
+| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 213 s of deck time in all | |
+| reset, flow | 2 | | | | under 1 s and 238 s | |
 
-The 72 transients took 191 s each on average with 8 in flight (194 s in the modulator
-jobs, 186 s in the offset jobs). In the CI run of 33335ea on the same machine they took
-171 s (167 s and 173 s), and one alone took 164 s there (tt, ±160 mV, shorted input). The
-same transient took 105 to 119 s alone in earlier measurements on other machines, so the
-run's time follows the machine by up to 1.5.
+Each command job, in seconds from the first job's start (same run):
+
+| Job | Start | End | Job | Start | End |
+|---|---|---|---|---|---|
+| modulator tt, ±40 mV | 5 | 1,903 | offset ±40 mV, sample 5 | 16 | 765 |
+| modulator tt, ±160 mV | 5 | 1,858 | offset ±40 mV, sample 6 | 16 | 417 |
+| modulator ss, ±40 mV | 5 | 1,818 | offset ±40 mV, sample 7 | 402 | 589 |
+| modulator ss, ±160 mV | 5 | 1,666 | offset ±40 mV, sample 8 | 413 | 1,177 |
+| modulator ff, ±40 mV | 5 | 1,459 | offset ±160 mV, sample 1 | 417 | 640 |
+| modulator ff, ±160 mV | 5 | 1,146 | offset ±160 mV, sample 2 | 581 | 1,378 |
+| offset ±40 mV, sample 1 | 5 | 413 | offset ±160 mV, sample 3 | 583 | 1,196 |
+| offset ±40 mV, sample 2 | 5 | 581 | offset ±160 mV, sample 4 | 590 | 801 |
+| offset ±40 mV, sample 3 | 5 | 583 | offset ±160 mV, sample 5 | 640 | 1,651 |
+| offset ±40 mV, sample 4 | 15 | 402 | offset ±160 mV, sample 6 | 765 | 1,713 |
+| model_sndr | 1,176 | 1,539 | offset ±160 mV, sample 7 | 801 | 1,017 |
+| calibration | 1,177 | 1,865 | offset ±160 mV, sample 8 | 1,017 | 1,863 |
+| reset | 1,196 | 1,196 | flow | 1,196 | 1,434 |
+
+The 72 transients took 192 s each on average with 8 in flight. The pool held 8 runs until
+1,772 s, and the last run ended at 1,903 s; the runs in flight over that tail left about
+58 s of the 8 cores idle. In the CI run of eebdd3a, at one job a core, the six modulator
+jobs held six of the eight places to the end, the offset jobs ran two at a time, and those
+with three runs in series started at 1,325 to 1,493 s and ended the rows at 2,120 s, with
+1 to 4 runs in flight over the last 400 s.
 
 ### Solver settings
 
@@ -268,33 +300,36 @@ batch.
 
 ### Budget
 
-| Term | CI run of 7c9b192 | CI run of 33335ea |
+| Term | CI run of 548dcf4 | CI run of eebdd3a |
 |---|---|---|
-| Set-up (.ci/setup, Python environment from the pip cache) | 14 s | 13 s |
-| Unit tests | 31 s | 26 s |
-| Layout | 2 s | 2 s |
-| signoff/redzo.toml, rows | 2,045 s | 1,871 s |
-| of which the pool's runs: 72 transients and 5 decks | 14,325 CPU-s, 1,791 s at 8 cores | 12,885 CPU-s, 1,611 s at 8 cores |
-| of which the tail, with 1 to 4 runs in flight | about 250 s lost, from 1,680 s on | about 260 s lost, from 1,500 s on |
-| of which the flow, the model's sine and cocotb, run beside the pool | 210 s, 8 s and 65 s | 228 s, 8 s and 61 s |
-| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 252 s | 257 s |
-| signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | 30 s | 28 s |
-| Whole run | 2,376 s (39.6 minutes) | 2,197 s (36.6 minutes) |
+| Set-up, layout and signoff's start (.ci/setup makes the Python environment with an empty HOME) | 18 s | |
+| Unit tests | beside the rows | before the rows |
+| signoff/redzo.toml, rows | 1,904 s | 2,127 s |
+| of which the pool's runs: 72 transients and 5 decks | 14,389 CPU-s, 1,799 s at 8 cores | 14,519 CPU-s, 1,815 s at 8 cores |
+| of which the tail | about 58 s of 8 cores idle, from 1,772 s on | 1 to 4 runs in flight over the last 400 s |
+| of which the flow, the model's sine and cocotb, run beside the pool | 238 s, 8 s and 14 s | 65 s of cocotb |
+| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 238 s, with 19 and 21 s of cocotb | 288 s |
+| signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | beside the rows | about 40 s after them |
+| Whole run | 2,160 s (36.0 minutes) | 2,504 s (41.7 minutes) |
 
-Both runs miss the specification's 30-minute aim, by 7 to 10 minutes. The transients are
-the whole of it: with the pool full until the tail, the only levers left were the CPU time
-a transient and the tail, and no solver setting passed the density test below. At 171 to
-191 s a transient, 72 transients need 26 to 29 minutes of 8 cores before the faults, the
-set-up and the tail; about 130 s a transient would be needed. The tail is the last three
-offset jobs, which signoff starts last (its rows' order) and which run the raw, trimmed
-and neighbour codes in series.
+The run misses the specification's 30-minute aim by 6 minutes. The order (1.5 jobs a core)
+took the rows to within about 105 s of the pool's own 1,799 s, the five cocotb processes
+took the calibrations from 65 s to 14 s on the rows' path and the faults from 288 s to
+238 s, and the unit tests and signoff/redzo_int1.toml now run beside the rows. What is
+left is the CPU time of a transient: the pool's runs alone fill 30 minutes of 8 cores at
+192 s a transient. For 1,800 s in all, with the faults, the set-up and the tail as they
+are, the 72 transients would have to take about 152 s each, 21% less. KLU took 18% to
+23% less CPU time in the paired runs, about the saving needed, but the paired test refused
+it (Solver settings), as it refused every setting tried. The gap stays open until a transient costs less by another means (fewer
+devices or edges in the loop) or a setting passes the paired test.
 
-The ratiometric range will add about 26 transients, 74 to 82 minutes of CPU, so 9 to 10
-minutes on 8 cores (46 to 50 minutes in all). On 2 cores a transient takes about 160 s
-(two in flight), so today's 72 transients and 5 decks need about 100 minutes, the faults
-about 10 and the rest about 3: about 113 minutes, inside CI's 120-minute limit by little.
-With the ratiometric range the run would take about 148 minutes on 2 cores, past the
-limit, unless the CPU time a transient falls.
+The ratiometric range will add about 26 transients, about 5,000 CPU-s at 192 s each, so
+about 10 minutes on 8 cores (about 46 minutes in all). On 2 cores a transient takes about
+160 s (two in flight, earlier measurements), so today's 72 transients and 5 decks need
+about 101 minutes, signoff's decks and the flow about 4, the faults about 9 and the rest
+about 1: about 115 minutes, inside CI's 120-minute limit by little. With the ratiometric
+range the run would take about 150 minutes on 2 cores, past the limit, unless the CPU time
+a transient falls.
 
 Four planted faults run in CI, each a patch applied to a copy of the project:
 
