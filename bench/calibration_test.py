@@ -1,4 +1,4 @@
-# Usage: python3 bench/calibration_test.py RUN_FOLDER ROOT
+# Usage: python3 bench/calibration_test.py RUN_FOLDER ROOT [SHARE]
 
 import os
 import subprocess

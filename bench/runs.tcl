@@ -140,7 +140,7 @@ proc prepare {name vin_mv code low span_mv {setting {}}} {
 }
 
 # Where a run stands, for its messages.
-proc describe {name vin_mv code low span_mv {setting {}}} {
+proc describe {name vin_mv code low span_mv} {
     global corner
     return "run $name ($corner, $span_mv mV range, vin $vin_mv mV, code $code, CLK low $low)"
 }
