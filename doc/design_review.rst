@@ -20,7 +20,8 @@ which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s. 
 of the sign-off cost after those runs added cases 26 to 28. Their results come from the
 paired solver runs of commits 6b5efb3 and cf3d70c (doc/solver.rst) and from `bash .ci/run`
 in a fresh clone of commit 548dcf4 on 2026-12-26, which ended in SIGNOFF PASS on both
-configurations in 2,160 s with the same table.
+configurations in 2,160 s with the same table. The run of a75b7e6, the final commit, gave
+the same table in 2,258 s.
 
 .. list-table::
    :header-rows: 1

@@ -312,7 +312,14 @@ batch.
 | signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | beside the rows | about 40 s after them |
 | Whole run | 2,160 s (36.0 minutes) | 2,504 s (41.7 minutes) |
 
-The run misses the specification's 30-minute aim by 6 minutes. The order (1.5 jobs a core)
+The CI run of a75b7e6, the final commit (after 548dcf4 only the documents and a mend
+that leaves behaviour as it was), exited 0 after 2,258 s (37.6 minutes) with SIGNOFF PASS
+on both configurations and the same table. Its 72 transients took 203 s each (14,648
+CPU-s), the rows 2,043 s with the pool full until 1,886 s and about 80 s of 8 cores idle
+in the tail, the faults 196 s and cocotb 15 s on the calibration job's path. The same runs
+thus vary by about 6% from one CI run to the next on this machine.
+
+The run of 548dcf4 misses the specification's 30-minute aim by 6 minutes. The order (1.5 jobs a core)
 took the rows to within about 105 s of the pool's own 1,799 s, the five cocotb processes
 took the calibrations from 65 s to 14 s on the rows' path and the faults from 288 s to
 238 s, and the unit tests and signoff/redzo_int1.toml now run beside the rows. What is
