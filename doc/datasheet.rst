@@ -133,7 +133,8 @@ Performance
 Every figure below comes from the ``signoff run`` of ``bash .ci/run`` in a fresh clone of
 commit 548dcf4 with an empty HOME, on 2026-12-26. It exited 0 after 2,160 s, and
 signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. The CI runs of
-33335ea and 7c9b192 gave the same table to every printed digit. "Extracted" is
+33335ea and 7c9b192 gave the same table to every printed digit, and so did that of
+a75b7e6, the final commit (2,258 s). "Extracted" is
 the extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" is the block's own schematic; "model" is the real-number model with parameters
 from the block run at tt; "logic" is the calibration block in Icarus or through the stock
