@@ -92,7 +92,7 @@ proc point_name {point} {
 
 # One section a batch: the reference's spread, then each setting against it.
 proc report_batch {handle folder} {
-    global points
+    global points loop_figures
     set commit [string trim [read_log [file join $folder commit]]]
     set settings {}
     foreach point $points {
@@ -131,7 +131,7 @@ proc report_batch {handle folder} {
             set result [judge $records($point) $setting]
             lappend verdicts [dict get $result taken]
             set row [list [point_name $point] [format "%+.1f uV" [dict get $result difference_uv]]]
-            foreach key {longest startup v1_rms v2_rms} {
+            foreach key $loop_figures {
                 lassign [dict get $result $key] value low high inside
                 lappend row [format "%.4g%s" $value [expr {$inside ? "" : " (outside)"}]]
             }
