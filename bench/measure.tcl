@@ -163,6 +163,29 @@ proc measure::rms_difference {times a b t0 t1} {
     return [expr {sqrt($mean)}]
 }
 
+# Least distance of any of the waveforms from either rail, 0 and vdd, over [t0, t1].
+proc measure::headroom {times waveforms vdd t0 t1} {
+    if {$t1 <= $t0} {
+        error "empty window $t0 to $t1"
+    }
+    if {[llength $waveforms] == 0} {
+        error "no waveforms to read the headroom of"
+    }
+    set i0 [locate $times $t0]
+    set i1 [locate $times $t1]
+    set least $vdd
+    foreach values $waveforms {
+        if {[llength $values] != [llength $times]} {
+            error "a waveform of [llength $values] points against [llength $times] times"
+        }
+        for {set i $i0} {$i <= $i1} {incr i} {
+            set v [lindex $values $i]
+            set least [expr {min($least, $v, $vdd - $v)}]
+        }
+    }
+    return $least
+}
+
 # LOOP
 # Longest run of equal bits.
 proc measure::longest_run {bits} {
@@ -363,6 +386,19 @@ proc measure::worst_steps {pairs} {
         set worst [expr {max($worst, abs($found - $nearest))}]
     }
     return $worst
+}
+
+# Least of a list of figures.
+proc measure::least {values} {
+    if {[llength $values] == 0} {
+        error "no values to take the least of"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    return [tcl::mathfunc::min {*}$values]
 }
 
 # Worst of a list of figures, by magnitude.

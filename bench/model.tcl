@@ -28,39 +28,12 @@ proc job_calibration {} {
 # A full-scale sine on the 160 mV range over a long record, with the white noise that has
 # the .noise estimate's in-band rms.
 proc job_sndr {} {
-    global run_folder root
-    lassign [simulate_all {} 1 [list $::blocks_deck {noise noise.sp {{.param span=160}}}]] blocks_log log
+    global run_folder
+    lassign [simulate_all {} 1 [list $::blocks_deck $::noise_deck]] blocks_log log
     set p [block_parameters $blocks_log]
     print_parameters $p
-
-    if {![regexp -line {^noise_uvrms = (\S+)$} $log -> noise_uvrms]
-            || ![string is double -strict $noise_uvrms]} {
-        error "the noise run printed no noise_uvrms"
-    }
-    dict set p NOISE [expr {$noise_uvrms * 1e-6 / sqrt(1000.0 - 10.0)}]
-    figure noise_uvrms $noise_uvrms
-
-    # 77 cycles, an odd count, in 2^18 samples
-    set cycles 262144
-    set frequency [expr {77 * 1.024e6 / $cycles}]
-    set amplitude 0.16
-    set folder [file join $run_folder sine]
-    file mkdir $folder
-    write_parameters $folder $p
-    compile_model $folder model_sine
-    set text [run_command $folder sine.log vvp -n model_sine.vvp +amplitude=$amplitude \
-        +frequency=$frequency +cycles=$cycles +out=bits.txt]
-    if {![regexp -line "^bits = $cycles\$" $text]} {
-        error "the sine record is not $cycles bits long"
-    }
-    set text [run_command $folder spectrum.log [python] [file join $root bench spectrum.py] bits.txt \
-        --rate 1.024e6 --band 1000 --signal $frequency --plot-data spectrum.txt]
-    if {![regexp -line {^sndr_db = (\S+)$} $text -> sndr] || ![string is double -strict $sndr]} {
-        error "spectrum.py printed no sndr_db"
-    }
-    file delete [file join $folder bits.txt]
-    figure signal_mv [expr {1e3 * $amplitude}]
-    figure sndr_db $sndr
+    dict set p NOISE [noise_density $log]
+    figure sndr_db [model_sine [file join $run_folder sine] $p]
 }
 
 set job [lindex $argv 0]

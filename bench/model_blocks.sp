@@ -147,8 +147,9 @@ end
 * a tenth of its peak. The 50 Mohm paths give the first integrator a DC gain of 1250 and
 * both together about 9e4, hence two sweeps: the second, and the .ac, sit at the input
 * where v1 crosses zero, so an offset of the first integrator cannot saturate the second.
-* The first sweep reaches both limits with 1 mV of offset to spare. 91 and 61 points keep
-* the run to about a minute and a half with the extracted core.
+* The first sweep reaches both limits with 1 mV of offset to spare. The second spans
+* +-36 uV: at ff both gains are about 2.5 times lower, and +-27 uV stopped short of the
+* tenth. 91 and 61 points keep the run to about two minutes with the extracted core.
 dc vinpb -2.7m 2.7m 60u
 let v1 = v(v1p) - v(v1n)
 let vg1 = v(vgpb) - v(vgnb)
@@ -162,8 +163,8 @@ meas dc balance when v1=0
 echo "limit1 $&limit1low $&limit1high"
 echo "balance $&balance"
 set balance = "$&balance"
-let start = balance - 27u
-let stop = balance + 27u
+let start = balance - 36u
+let stop = balance + 36u
 set start = "$&start"
 set stop = "$&stop"
 alter @vinpb[dc] = $balance
@@ -193,7 +194,7 @@ let gain2 = mag(a2[0])
 echo "transfer $&h1r $&h1i $&h2r $&h2i $&a1r $&a1i $&a2r $&a2i $&gain1 $&gain2"
 
 * SECOND OUTPUT LIMIT
-dc vinpb $start $stop 0.9u
+dc vinpb $start $stop 1.2u
 let v2 = v(v2p) - v(v2n)
 let vg2 = v(xint2b.vg2p) - v(xint2b.vg2n)
 let a2inc = abs(deriv(v2) / deriv(vg2))

@@ -1,4 +1,4 @@
-// Model at one DC input: prints the bits of the measured window and the peak swings.
+// Model at one DC input: prints the bits of the measured window, the peak and rms swings.
 `timescale 1ns / 1ps
 
 module model_dc;
@@ -13,7 +13,7 @@ module model_dc;
     logic [5:0] trim = 6'd32;
     logic dout;
     integer code = 32, range_160 = 1, settle = 32, cycles = 256, half = 0;
-    real peak1 = 0.0, peak2 = 0.0;
+    real peak1 = 0.0, peak2 = 0.0, square1 = 0.0, square2 = 0.0, last1 = 0.0, last2 = 0.0;
     string bits = "";
 
     redzo_mod #(`REDZO_PARAMETERS) dut (.clk(clk), .vin(vin), .rng(rng), .trim(trim), .dout(dout));
@@ -46,9 +46,17 @@ module model_dc;
             if ((dut.v1 < 0.0 ? -dut.v1 : dut.v1) > peak1) peak1 = dut.v1 < 0.0 ? -dut.v1 : dut.v1;
             if ((dut.v2 < 0.0 ? -dut.v2 : dut.v2) > peak2) peak2 = dut.v2 < 0.0 ? -dut.v2 : dut.v2;
         end
+        // Mean square of each half period, with the swing taken as linear across it.
+        if (half > 2 * settle) begin
+            square1 = square1 + (last1 * last1 + last1 * dut.v1 + dut.v1 * dut.v1) / 3.0;
+            square2 = square2 + (last2 * last2 + last2 * dut.v2 + dut.v2 * dut.v2) / 3.0;
+        end
+        last1 = dut.v1;
+        last2 = dut.v2;
         if (half == 2 * (settle + cycles)) begin
             $display("bits %s", bits);
             $display("peaks %g %g", peak1, peak2);
+            $display("rms %g %g", $sqrt(square1 / (2 * cycles)), $sqrt(square2 / (2 * cycles)));
             $finish;
         end
         half = half + 1;

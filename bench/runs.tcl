@@ -232,6 +232,7 @@ proc collect {folder name vin_mv code low span_mv {setting {}}} {
         v2_rms_v [measure::rms_difference $times $v2p $v2n $window_start $window_end] \
         longest_run [measure::longest_run $bitstream] \
         startup_cycles [measure::startup_cycles $times $v2p $v2n $first_edge $period $settled $window_end] \
+        headroom_v [measure::headroom $times [list $v1p $v1n $v2p $v2n] $vdd $window_start $window_end] \
         idd_ma [expr {-1000.0 * [measure::window_mean $times $supply $zero $window_start $window_end]}] \
         cpu_s $seconds]
     puts "run $name: vin $vin_mv mV, code $code, low $low: [dict get $result density] density,\
@@ -239,7 +240,8 @@ proc collect {folder name vin_mv code low span_mv {setting {}}} {
         [format %.4f [dict get $result applied_mv]] mV applied, $seconds s"
     puts "loop $name: longest run [dict get $result longest_run],\
         start-up [dict get $result startup_cycles] cycles,\
-        v1 rms [format %.4f [dict get $result v1_rms_v]] V, v2 rms [format %.4f [dict get $result v2_rms_v]] V"
+        v1 rms [format %.4f [dict get $result v1_rms_v]] V, v2 rms [format %.4f [dict get $result v2_rms_v]] V,\
+        headroom [format %.4f [dict get $result headroom_v]] V"
     return $result
 }
 
@@ -304,8 +306,9 @@ proc point_error_pct {run injected_mv} {
     return [measure::error_pct [dict get $run recovered_mv] [expr {[dict get $run applied_mv] - $injected_mv}]]
 }
 
-# Worst of a figure over the points whose fractions are listed, CLK low for half a period.
-proc worst_over {results points fractions low key} {
+# Worst of a figure over the points whose fractions are listed, CLK low for half a period:
+# the largest magnitude, or the least value with pick measure::least.
+proc worst_over {results points fractions low key {pick measure::worst}} {
     set values {}
     foreach point $points result $results {
         lassign $point name fraction point_low
@@ -313,7 +316,7 @@ proc worst_over {results points fractions low key} {
             lappend values [dict get $result $key]
         }
     }
-    return [measure::worst $values]
+    return [$pick $values]
 }
 
 proc peaks {runs} {
@@ -376,8 +379,10 @@ proc deck_log {folder name} {
 }
 
 # MODEL PARAMETERS
-# bench/model_blocks.sp at this corner gives the model's parameters in volts and seconds.
+# bench/model_blocks.sp at this corner gives the model's parameters in volts and seconds,
+# and bench/noise.sp the in-band noise for the model's sine.
 set blocks_deck {blocks model_blocks.sp {}}
+set noise_deck {noise noise.sp {{.param span=160}}}
 
 # Reads the lines that bench/model_blocks.sp echoes. A missing or unparsable line fails.
 proc block_parameters {log} {
@@ -523,12 +528,51 @@ proc model_point {folder vin_mv code span_mv} {
     if {![regexp -line {^peaks (\S+) (\S+)$} $text -> peak1 peak2]} {
         error "the model printed no peaks"
     }
+    if {![regexp -line {^rms (\S+) (\S+)$} $text -> rms1 rms2]} {
+        error "the model printed no rms swings"
+    }
     if {[string length $bits] != $measured_cycles} {
         error "the model printed [string length $bits] bits, not $measured_cycles"
     }
     set d [measure::density [split $bits ""]]
     return [dict create density $d recovered_mv [measure::recovered_mv $d $span_mv] \
-        v1_peak_v $peak1 v2_peak_v $peak2]
+        v1_peak_v $peak1 v2_peak_v $peak2 v1_rms_v $rms1 v2_rms_v $rms2 \
+        longest_run [measure::longest_run [split $bits ""]]]
+}
+
+# White input noise of the model with the noise run's in-band rms, from its log.
+proc noise_density {log} {
+    if {![regexp -line {^noise_uvrms = (\S+)$} $log -> noise_uvrms]
+            || ![string is double -strict $noise_uvrms]} {
+        error "the noise run printed no noise_uvrms"
+    }
+    figure noise_uvrms $noise_uvrms
+    return [expr {$noise_uvrms * 1e-6 / sqrt(1000.0 - 10.0)}]
+}
+
+# A full-scale sine on the 160 mV range over 2^18 cycles on the model, and the SNDR over
+# 1 kHz of its bits; 77 cycles of the sine, an odd count, in the record.
+proc model_sine {folder p} {
+    global root
+    set cycles 262144
+    set frequency [expr {77 * 1.024e6 / $cycles}]
+    set amplitude 0.16
+    file mkdir $folder
+    write_parameters $folder $p
+    compile_model $folder model_sine
+    set text [run_command $folder sine.log vvp -n model_sine.vvp +amplitude=$amplitude \
+        +frequency=$frequency +cycles=$cycles +out=bits.txt]
+    if {![regexp -line "^bits = $cycles\$" $text]} {
+        error "the sine record is not $cycles bits long"
+    }
+    set text [run_command $folder spectrum.log [python] [file join $root bench spectrum.py] bits.txt \
+        --rate 1.024e6 --band 1000 --signal $frequency --plot-data spectrum.txt]
+    if {![regexp -line {^sndr_db = (\S+)$} $text -> sndr] || ![string is double -strict $sndr]} {
+        error "spectrum.py printed no sndr_db"
+    }
+    file delete [file join $folder bits.txt]
+    figure signal_mv [expr {1e3 * $amplitude}]
+    return $sndr
 }
 
 # Each landing against the code nearest its offset on the model's own trim.

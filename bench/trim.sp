@@ -95,19 +95,40 @@ let loop_unity_khz = loop_unity/1e3
 echo "loop_pm_deg = $&loop_pm_deg"
 echo "loop_unity_khz = $&loop_unity_khz"
 
-* START-UP AT CODE 63
-* The output when the modulator's measured window opens (window_open of window.spice,
-* counted from the start of its supply ramp) is compared with the operating point at
-* code 63.
+* START-UP
+* From the supply ramp at codes 0 and 63: the largest departure from the operating point
+* after the first clock edge, and at code 63 the output when the modulator's measured window
+* opens (window_open of window.spice, counted from the start of its supply ramp).
+* A departure left at -1 is a measure that failed.
 * A 0.1 us step left integration noise of several percent on these nA currents.
+alterparam code = 0
+reset
+tran 0.02u 45u uic
+let departure = abs((i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3 - $d0)
+let excursion_low = -1
+meas tran excursion_low max departure from=$&first_edge_time to=45u
+set excursion_low = "$&excursion_low"
 alterparam code = 63
 reset
 tran 0.02u 45u uic
 let diff_t = (i(vpp) - i(vpn)) / abs(i(vrin)) * 1e3
 meas tran diff_window find diff_t at=$&window_open
 let startup_error_pct = 100 * abs(diff_window - $d63) / abs($d63)
+let departure = abs(diff_t - $d63)
+let excursion_high = -1
+meas tran excursion_high max departure from=$&first_edge_time to=45u
+let excursion_low = $excursion_low
+let startup_excursion_mv = excursion_low
+if excursion_high > excursion_low
+  let startup_excursion_mv = excursion_high
+end
 if $lost = 0
   echo "startup_error_pct = $&startup_error_pct"
+  if excursion_low >= 0 & excursion_high >= 0
+    echo "startup_excursion_mv = $&startup_excursion_mv"
+  else
+    echo "Error: a start-up transient failed, so no startup_excursion_mv is printed"
+  end
 end
 .endc
 .end

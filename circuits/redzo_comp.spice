@@ -1,7 +1,10 @@
 .subckt redzo_comp vdd vss inp inn clk q qb
 
 * STRONGARM
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast evaluation
+* A slow tail lets the pair integrate the input before the latch regenerates. At w=4
+* l=0.15 the nodes fell in 0.25 ns at ff and the latch took v2 of up to 18 mV the wrong
+* way in 55 of 251 cycles of the loop.
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow evaluation
 xinp da inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gain at 0.25 V overdrive, ss
 xinn db inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlnp on op da vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,8 +17,10 @@ XC2N2 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
 XC2N3 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
 XC2N4 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
 XC2N5 vg2n zn sky130_fd_pr__cap_mim_m3_1 w=28.14 l=28.14
-XRZP zp fbn vss sky130_fd_pr__res_high_po_0p69 l=452.4 $ 213.6 k, Rz C2 = 1.75 T
-XRZN zn fbp vss sky130_fd_pr__res_high_po_0p69 l=452.4
+* The zero sits at 3.1 T, not the prototype's 1.75 T, so it stays above 2.2 T at the
+* low end of the RC spread (0.728 of nominal) and the loop keeps its damping there.
+XRZP zp fbn vss sky130_fd_pr__res_high_po_0p69 l=794.3 $ 374.6 k, Rz C2 = 3.1 T
+XRZN zn fbp vss sky130_fd_pr__res_high_po_0p69 l=794.3
 
 * AMPLIFIER
 XA vdd vss vg2p vg2n outp outn fbp fbn vcm ib redzo_ota2

@@ -11,18 +11,23 @@ xcore vdd vss ibt t0 t1 t2 t3 t4 t5 outp outn reference reference redzo_trimdac_
 * cost of one device evaluation. m alone would give a group the spread of a single unit.
 
 * GATE LOOP
-* A follower drives the unit gates (tens of pF) against a sink of ibt. A diode at the
-* unit current density would slew them at 3 nA a unit and take milliseconds after power-up.
+* A follower drives the unit gates (tens of pF) against a sink of about 3 ibt. A diode at
+* the unit current density would slew them at 3 nA a unit and take milliseconds after power-up.
 * The loop forces the reference group to carry ibt/180, so Iu is near ibt/1800 (3.1 nA).
 * The dominant pole is the reference node with xcref1 to xcref3.
+* Power-up: xcref1 and xcref2 return to vdd, so the reference rides the supply ramp and the
+* follower holds the units off until ibt comes up. Returned to vss, they held the reference
+* near 0 V, so the units ran at up to 200 times their current while xref charged it.
+* xcref3 to vss starts the reference about 8% of vdd under vdd; its operating point is 170 to
+* 390 mV under vdd, so less is left to slew at ss.
 xmirror ibt ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=180 mult=180 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 180 units at ibt
-xpull gate ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=180 mult=180 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower bias, ibt
+xpull gate ibt vss vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 $ about 3 ibt: moves the gate while the supply still ramps
 xcopy reference ibt vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ibt/180
-xfollow vdd follow gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for headroom
+xfollow vdd follow gate vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ lvt for headroom, width with the bias
 xref reference gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=20 m=11 mult=11 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 11 units, not 10: its drain sits 0.6 V above the unit drains
-xcref1 reference vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58 $ three make 3.1 pF, loop unity gain 27 kHz at tt
-xcref2 reference vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
-xcref3 reference vss sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+xcref1 reference vdd sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58 $ with xcref2 2.1 pF to vdd
+xcref2 reference vdd sky130_fd_pr__cap_mim_m3_1 w=22.58 l=22.58
+xcref3 reference vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ power-up offset
 
 * SOURCES
 * One device of 120 um2 a unit (0.8% mismatch); at 3 nA its output resistance needs no cascode.

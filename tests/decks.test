@@ -259,6 +259,16 @@ test trim-startup {the output is 0.98 of its operating point when the window ope
     near [figure [deck trim deck_trim.cir] startup_error_pct] 2.0 0.01
 } -result 1
 
+# The output rises as 0.98 t/30us to 30 us, so at the first edge, 10.5 us, it is 0.343 of
+# its operating point: the departure is 0.657 of 7.98 mV at code 0 and of 7.80 mV at code 63.
+test trim-excursion-low {code 0 departs most: 0.657 x 7.98 = 5.243 mV, from the first edge on} -body {
+    near [figure [deck trim deck_trim.cir] startup_excursion_mv] [expr {(1 - 0.98 * 10.5 / 30) * 7.98}] 0.01
+} -result 1
+
+test trim-excursion-high {zero 0.2 makes code 63 depart most: 0.657 x 7.98 mV at code 63 against 7.80 at code 0} -body {
+    near [figure [deck trim deck_trim.cir {{.param zero=0.2}}] startup_excursion_mv] [expr {(1 - 0.98 * 10.5 / 30) * 7.98}] 0.01
+} -result 1
+
 test trim-no-crossing {gain 0.5 never reaches 0 dB: no loop_pm_deg or loop_unity_khz} -body {
     set run [deck trim deck_trim.cir {{.param gain=0.5}}]
     list [printed $run loop_pm_deg] [printed $run loop_unity_khz] [expr {[llength [errors $run]] > 0}]

@@ -307,6 +307,30 @@ test startup-window {a settled span that does not follow the first edge fails} -
     measure::startup_cycles {0 1} {0 0} {0 0} 5e-6 1e-6 4e-6 9e-6
 } -returnCodes error -match glob -result "start-up needs first < settled < end*"
 
+test headroom-rails {the least distance from 0 or vdd, over the window only, whichever output and rail} -body {
+    set times {0.0 1.0 2.0 3.0 4.0}
+    set near_top {0.9 1.2 1.6 1.0 1.79}
+    set near_bottom {0.9 0.5 0.3 0.8 0.01}
+    list [near [measure::headroom $times [list $near_top $near_bottom] 1.8 1.0 3.0] 0.2 1e-12] \
+        [near [measure::headroom $times [list $near_bottom $near_top] 1.8 1.0 3.0] 0.2 1e-12] \
+        [near [measure::headroom $times [list $near_bottom] 1.8 1.0 3.0] 0.3 1e-12] \
+        [near [measure::headroom $times [list $near_top] 1.7 1.0 3.0] 0.1 1e-12]
+} -result {1 1 1 1}
+
+test headroom-garbled {no waveforms, a waveform of the wrong length and an empty window fail} -body {
+    list [catch {measure::headroom {0 1} {} 1.8 0 1} message] $message \
+        [catch {measure::headroom {0 1 2} {{0.9 0.9}} 1.8 0 1} message] $message \
+        [catch {measure::headroom {0 1} {{0.9 0.9}} 1.8 1 1} message] $message
+} -result {1 {no waveforms to read the headroom of} 1 {a waveform of 2 points against 3 times} 1 {empty window 1 to 1}}
+
+test least-both-orders {the least value, not the least magnitude, in either order} -body {
+    list [measure::least {0.25 0.21 0.4}] [measure::least {0.4 0.21 0.25}] [measure::least {-0.3 0.1}]
+} -result {0.21 0.21 -0.3}
+
+test least-garbled {a value that is not a number fails, and so does none} -body {
+    list [catch {measure::least {0.2 x}} message] $message [catch {measure::least {}} message] $message
+} -result {1 {'x' is not a number} 1 {no values to take the least of}}
+
 # PAIRED RUNS
 test paired-mean {setting minus reference, pair by pair, and its sign follows the order} -body {
     list [near [measure::paired_mean {10.0 20.0 30.0} {10.5 19.0 31.0}] [expr {0.5 / 3}] 1e-12] \
