@@ -112,6 +112,72 @@ Drawn core
   the circuit fault a patch to the trim DAC, which stays a schematic (its fixed unit
   steered to the wrong side, caught by trim_zero).
 
+The loop at the corners
+-----------------------
+
+These notes were found by reading the bitstream and the integrator outputs cycle by cycle
+from the first clock edge, at each corner, on the extracted core.
+
+- **Start-up overload from the trim DAC.** At ss on ±40 mV, with the -2.6 mV bridge
+  offset and code 42, the +1.0 point's bitstream held a run of 52 ones inside the measured
+  window, v2 reached 0.99 V differential, and the loop settled only after 82 cycles
+  (startup_cycles 82; ``signoff sim`` of the modulator job at ss and ff on a working
+  tree between e7c2949 and fca7945, with the new zero, the old trim DAC and the old
+  comparator). It read 1.23% low, fullscale_error's
+  worst. At ff the same cause gave 48 cycles on ±40 mV (+1.0, code 42) and 76 cycles on
+  ±160 mV (-1.0, code 20); a code near 32 or an input on the other side started clean.
+  The trim DAC's gate-loop capacitors returned to vss, so at power-up the reference sat
+  near 0 V while xpull, once ibt came up, pulled the unit gates down; the follower could
+  not hold them, and the units ran at up to 200 times their current while xref charged
+  the reference: +0.50 V referred to the input at code 42 at ss, 16.4 µs, and 1.4 to
+  1.6 V at codes 0 and 63. Two of the three capacitors now return to vdd, so the
+  reference rides the supply ramp and the follower holds the units off until ibt is up;
+  a 0.2 pF capacitor to vss sets the power-up offset, and xpull sinks about three times
+  ibt so that the gate settles before the ramp ends. The largest departure after the
+  first edge at codes 0 and 63 (startup_excursion_mv, bench/trim.sp) fell from 1,600,
+  1,536 and 1,470 mV to 8.9, 3.1 and 19.6 mV at ss, tt and ff (``signoff sim`` of the
+  trim bench, schematic). At ss it is a deficit: the units come on only as the loop
+  settles, by about 20 µs. It cannot go much lower with this loop: 3 nA units 20 µm long
+  have a transit frequency near 26 kHz, so the loop takes about 4 µs to settle. xpull
+  costs 15 to 20 µA of supply.
+- **The zero followed the RC spread.** The plan placed Rz·C2 at 1.75 T from the
+  (1 - z⁻¹)² prototype. At ff it fell to 1.36 T and the loop lost its damping. The ideal
+  loop of the plan's form (bench/ideal_loop.tcl: the model with ideal blocks, 4,096
+  cycles after 256 from rest, densities 0.395 to 0.405 and 0.795 to 0.805 in steps of
+  0.001) gives:
+
+  ========  ===============  ===============  ===========  ===========
+  Zero      Runs near 0.4    Runs near 0.8    Largest x1   Largest x2
+  ========  ===============  ===============  ===========  ===========
+  1.26 T    4 to 8           20 to 23         2.62         14.7
+  1.36 T    4 to 8           19 to 22         2.58         13.3
+  1.75 T    5                12 to 19         2.06         10.8
+  2.2 T     4 to 5           12 to 13         1.62         7.3
+  2.26 T    3 to 4           12 to 13         1.59         7.5
+  2.4 T     3 to 4           12 to 13         1.48         7.2
+  3.1 T     3 to 4           10 to 12         1.43         8.1
+  3.7 T     3 to 4           10 to 11         1.37         8.8
+  3.9 T     3 to 4           10 to 11         1.36         9.3
+  ========  ===============  ===============  ===========  ===========
+
+  x1 and x2 are v1 and v2 in units of V1s = T·Vdac/τ1 with τ2 = T. The zero now sits at
+  3.1 T nominal (Rz 374.6 kΩ), 2.26 T at the low end of the spread (0.728 of nominal)
+  and about 3.9 T at ss. A larger zero raises v2 near half scale (x2 4.5 to 5.8) but
+  lowers it near full scale (10.8 to 8.1), where the headroom rows read it, so R2 stays
+  at 700 kΩ.
+- **The comparator misread v2 at ff.** With the zero moved, the ff loop still ran longer
+  and swung wider than the model with its own block parameters: on ±40 mV at +0.5 of full
+  scale, runs of 7 to 8 against 4 and v1's rms 0.062 V against 0.035 V; on ±160 mV the
+  rms of v2 at full scale differed by 35%. Read cycle by cycle (ff, ±40 mV, +20 mV,
+  code 32), 55 of 251 decisions went against the sign of v2 at the rising edge, for |v2|
+  up to 18 mV, and v2 held steady within 1 mV over the edge, so the latch itself decided
+  wrong. The tail (w = 4 µm, l = 0.15 µm) pulled the StrongARM's nodes from 1.9 V to
+  1.0 V in 0.25 ns at ff, before the input pair had integrated the input, and the latch
+  resolved on its own imbalance. A tail of w = 1 µm, l = 0.5 µm gave no wrong decision
+  in the same run, runs of at most 5 and v1's rms 0.038 V; comp_delay reads 1.6 ns at ss
+  (limit 20 ns). The comparator bench drives its inputs through 50 Ω with a 1 ns clock
+  edge, slower than the buffered clkc, and did not show it.
+
 Benches
 -------
 
@@ -164,6 +230,10 @@ Benches
   in the locked limits. The order was put back, and ``make test`` gives signoff 1.5 jobs
   a core (``-j``), so that the offset jobs start beside the modulator jobs while the pool
   still holds the ngspice runs to one a core.
+- **The block deck at ff.** The model's block deck had run only at tt. At ff its second
+  limit sweep, ±27 µV about the balance point, stopped where the second integrator's
+  incremental gain had fallen to 41 against a tenth of its peak at 38, so the measure
+  failed and the whole modulator job with it. The sweep now spans ±36 µV in 61 points.
 - **make -n started a sign-off.** A recipe line that holds ``$(MAKE)`` runs even under
   ``make -n``, so a dry run of the first ``make test`` that ran the unit tests beside the
   sign-off through ``$(MAKE) unit`` started ``signoff run`` itself, which we stopped. The
