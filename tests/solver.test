@@ -71,4 +71,22 @@ test report-no-batch {no batch at all fails} -body {
     report {} [file join [pwd] build unit solver.rst]
 } -returnCodes error -result "no batch of paired runs to report"
 
+test kept-sections {earlier batches stay in order, and a batch written again is dropped} -body {
+    set path [file join [pwd] build unit solver_kept.rst]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "Paired solver runs\n==================\n\nHeader.\n"
+    puts $handle "Runs of commit aaa1111: klu\n---\n\nfirst\n"
+    puts $handle "Runs of commit bbb2222: step25\n---\n\nsecond\n"
+    puts $handle "Runs of commit ccc3333: klu\n---\n\nthird"
+    close $handle
+    set kept [kept_sections $path {bbb2222}]
+    list [llength $kept] [lindex [split [lindex $kept 0] "\n"] 0] [lindex [split [lindex $kept 0] "\n"] end] \
+        [lindex [split [lindex $kept 1] "\n"] 0] [lindex [split [lindex $kept 1] "\n"] end]
+} -result {2 {Runs of commit aaa1111: klu} first {Runs of commit ccc3333: klu} third}
+
+test kept-sections-none {no record yet keeps nothing} -body {
+    kept_sections [file join [pwd] build unit no_such_record.rst] {}
+} -result {}
+
 cleanupTests
