@@ -98,12 +98,12 @@ foreach tag 40a 160b
     end
   end
 
-* DN PULSES, THE FIRST FALL ENDS THE LOW PHASE BEFORE THE FIRST EDGE
+* DN PULSES
   foreach n 1 2
     let ci = dnc[$n - 1]
     let fi = ci + 1
     let ri = ci + 2
-    let nf = $n + 1
+    let nf = $n
     let w = -1
     let wl = -1
     let tlr = -1
@@ -168,6 +168,19 @@ if idle_max < 0.1 * vh
   let idle_ok = 1
 end
 
+* SELECTED LINES BEFORE THE FIRST EDGE
+* The clock idles low from the operating point to td0 (10 ns), and every line must stay open.
+let first_edge_time = 10e-9
+let before_max = 0
+foreach line dp40a dn40a rz40a dp160b dn160b rz160b
+  meas tran m max v($line) from=0 to=$&first_edge_time
+  let before_max = max(before_max, m)
+end
+let before_ok = 0
+if before_max < 0.1 * vh
+  let before_ok = 1
+end
+
 * SUPPLY CURRENT, ONE INSTANCE
 * A drawn current reads negative, so the larger draw is the lesser value.
 let ta = 10e-9 + 976.5625e-9
@@ -184,6 +197,7 @@ else
   echo "dout_ok = $&dout_ok"
 end
 echo "idle_ok = $&idle_ok"
+echo "before_ok = $&before_ok"
 echo "idd_ua = $&idd_ua"
 .endc
 .end

@@ -3,6 +3,8 @@
 .subckt redzo_int2 vdd vss inp inn outp outn fbp fbn vcm ib
 
 * INPUT RESISTORS
+* R2 stays at 700 k with the zero at 3.1 T: the ideal loop's largest v2 near full scale
+* falls from 10.8 to 8.1 units, and only near half scale does it rise (4.5 to 5.8).
 XR2P inp vg2p vss sky130_fd_pr__res_high_po_0p69 l=1485.15 $ 700 k
 XR2N inn vg2n vss sky130_fd_pr__res_high_po_0p69 l=1485.15
 

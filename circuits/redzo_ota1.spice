@@ -7,6 +7,17 @@ XMB2 pbias2 ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 XMPB biasp biasp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 ; half of a load
 XMPB2 pbias2 pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* START-UP
+* At power-up ib turns the tail on while XMB1 alone would need 4 us to slew the load gates,
+* so both outputs rise to vdd and lift vgp/vgn through the integrating capacitors; coming
+* back down they drag the tail out of saturation and sit at vss for 3 us more. XMPULL pulls
+* biasp down while the loads carry under half their current; in operation sense sits near vdd.
+XMSENSE sense biasp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; load copy, 2.6 uA in operation
+XMSINK sense ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, trips at 35 to 48% of load current
+XMDRIVEP pull sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDRIVEN pull sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPULL biasp pull vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 110 to 220 uA; at twice the width biasp overshoots at ss
+
 * INPUT PAIR AND TAIL
 * The CMFB steers only XM5B, so the 45 pF on the load gates stays out of the common-mode loop.
 XM1 firstp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=400 l=2.5 ad=116 as=116 pd=800.58 ps=800.58 ; 1000 um2, flicker

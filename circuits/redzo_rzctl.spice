@@ -7,9 +7,23 @@ xckb ck vss vss vdd vdd ckb sky130_fd_sc_hd__inv_1
 xckbd ckb vss vss vdd vdd ckbd sky130_fd_sc_hd__buf_1 $ holds dp and dn on after rz falls
 xckd ck vss vss vdd vdd ckd sky130_fd_sc_hd__dlygate4sd3_1 $ rz on after dp and dn fall
 
+* CLOCK PRESENT
+* Every line stays open until the clock runs. With the clock held low before its first
+* edge, dp or dn would follow the comparator's power-up state while OTA1 integrates, and
+* the loop would start from v1 of several V1s. present charges on each CLK high and
+* leaks through the long stack: it falls by 0.3 V at most in a CLK-low half.
+xpcharge present ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpleak1 present vdd leak1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ w=0.42 fails the ss model bin
+xpleak2 leak1 vdd leak2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpleak3 leak2 vdd leak3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpleak4 leak3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpcap present vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, starts at 0 V
+xabsent present vss vss vdd vdd absent sky130_fd_sc_hd__inv_1
+xrunning absent vss vss vdd vdd running sky130_fd_sc_hd__inv_1
+
 * RANGE
-xs160 rng vss vss vdd vdd s160 sky130_fd_sc_hd__buf_1
-xs40 rng vss vss vdd vdd s40 sky130_fd_sc_hd__inv_1
+xs160 rng running vss vss vdd vdd s160 sky130_fd_sc_hd__and2_1
+xs40 rng absent vss vss vdd vdd s40 sky130_fd_sc_hd__nor2_1
 
 * DECISION
 * Delay q and qb so that they move only after ckbd has fallen; dp and dn

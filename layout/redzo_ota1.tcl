@@ -242,6 +242,67 @@ proc redzo_ota1_draw {x0 y0 prefix} {
     redzo_ota1_rect metal3 [expr {$x - 0.5}] 12.4 [expr {$x + 0.5}] 18.2
     redzo_ota1_via via2 [expr {$x - 0.4}] 17.25 [expr {$x + 0.4}] 18.15
 
+    # START-UP: XMPULL, XMDRIVEN and XMSINK in a row, XMSENSE and XMDRIVEP above
+    # pull and sense cross the biasp strap on metal3.
+    foreach {name cx w l} {xmpull 30.0 2 1 xmdriven 36.0 1 1 xmsink 42.0 1 2} {
+        redzo_ota1_mos $name sky130_fd_pr__nfet_01v8 $cx 40.0 $w $l 1
+    }
+    redzo_ota1_mos xmsense sky130_fd_pr__pfet_01v8 37.0 63.0 24 20 1 {viagl 100}
+    redzo_ota1_mos xmdrivep sky130_fd_pr__pfet_01v8 52.5 63.0 1 1 1 {viagr 100}
+    # vss: sources to the rail
+    redzo_ota1_rect metal2 27.0 0.0 28.0 39.9
+    redzo_ota1_rect metal2 27.0 39.5 41.1 39.9
+    foreach x {29.355 35.355 40.855} {
+        redzo_ota1_via via1 [expr {$x - 0.13}] 39.57 [expr {$x + 0.13}] 39.83
+    }
+    # biasp: XMPULL drain, XMSENSE gate, and across to the biasp track
+    redzo_ota1_via via1 30.515 40.4 30.775 40.66
+    redzo_ota1_gate 37.0 63.0 24 20 1 0 0 bot 1
+    redzo_ota1_via via1 30.515 50.4 30.775 50.66
+    redzo_ota1_rect metal2 30.4 40.35 30.9 50.71
+    redzo_ota1_rect metal2 30.4 46.0 72.6 46.6
+    redzo_ota1_via via2 71.7 46.05 72.5 46.55
+    # pull: XMPULL gate, XMDRIVEN drain, XMDRIVEP drain
+    redzo_ota1_gate 30.0 40.0 2 1 1 0 0 top 0
+    redzo_ota1_stack 29.85 41.28 30.15 41.58 via2
+    redzo_ota1_stack 36.495 40.15 36.795 40.45 via2
+    redzo_ota1_rect metal3 36.4 40.05 36.9 42.0
+    redzo_ota1_rect metal3 29.6 41.2 50.9 42.0
+    redzo_ota1_rect metal3 50.1 41.2 50.9 63.35
+    redzo_ota1_via via1 51.725 62.92 51.985 63.18
+    redzo_ota1_rect metal2 50.1 62.87 51.985 63.23
+    redzo_ota1_via via2 50.2 62.87 50.8 63.23
+    # sense: XMDRIVEN gate, XMSINK drain, XMSENSE drain, XMDRIVEP gate
+    redzo_ota1_gate 36.0 40.0 1 1 1 0 0 top 0
+    redzo_ota1_via via1 35.7 40.8 35.96 41.06
+    redzo_ota1_rect metal2 35.63 40.75 36.03 43.5
+    redzo_ota1_via via1 43.015 40.15 43.275 40.41
+    redzo_ota1_rect metal2 42.95 40.1 43.35 43.5
+    redzo_ota1_rect metal2 35.63 43.0 47.4 43.5
+    redzo_ota1_via via2 46.95 43.05 47.35 43.45
+    redzo_ota1_rect metal3 46.9 43.0 47.4 51.6
+    redzo_ota1_stack 46.995 51.2 47.295 51.5 via2
+    redzo_ota1_via via1 47.015 61.9 47.275 62.16
+    redzo_ota1_rect metal2 47.0 61.8 52.68 62.3
+    redzo_ota1_gate 52.5 63.0 1 1 1 0 0 bot 1
+    redzo_ota1_via via1 52.37 61.9 52.63 62.16
+    # ib: XMSINK gate, up from the ib pad
+    redzo_ota1_gate 42.0 40.0 1 2 1 0 0 bot 0
+    redzo_ota1_via via1 41.87 38.95 42.13 39.21
+    redzo_ota1_rect metal2 41.8 36.6 42.2 39.26
+    redzo_ota1_rect metal2 41.8 36.6 68.0 37.2
+    redzo_ota1_via via2 67.1 36.65 67.9 37.15
+    redzo_ota1_rect metal3 67.0 14.0 68.0 37.2
+    # vdd: sources and n-well rings to the vdd track of XMC2
+    redzo_ota1_via via1 53.015 62.92 53.275 63.18
+    redzo_ota1_via via1 53.585 62.92 53.845 63.18
+    redzo_ota1_rect metal2 52.95 62.87 58.5 63.23
+    redzo_ota1_via via2 57.65 62.87 58.35 63.23
+    redzo_ota1_via via1 26.155 70.2 26.415 70.8
+    redzo_ota1_via via1 26.725 70.2 26.985 70.8
+    redzo_ota1_rect metal2 26.1 70.1 58.5 70.9
+    redzo_ota1_via via2 57.65 70.15 58.35 70.85
+
     # INPUT PAIR
     # Pairs of fingers share a drain: XM1 XM2 XM2 XM1 four times, between two dummies.
     set c 73.0; set y 92.0

@@ -331,6 +331,13 @@ test rzctl-dout {DOUT read 20 ns after each rise: moving at 15 ns is in time, at
     list [figure $early dout_ok] [figure $late dout_ok] [figure $wrong dout_ok]
 } -result {1 0 0}
 
+test rzctl-before {a dn line at 0.2 V before the first edge fails, on either instance; none passes} -body {
+    set first [deck rzctl deck_rzctl.cir {{.param a_before=0.2}}]
+    set second [deck rzctl deck_rzctl.cir {{.param b_before=0.2}}]
+    set none [deck rzctl deck_rzctl.cir]
+    list [figure $first before_ok] [figure $second before_ok] [figure $none before_ok]
+} -result {0 0 1}
+
 test rzctl-idle {a 0.2 V bump on the first or the last unselected line fails, 0.05 V passes (limit 0.09 V)} -body {
     set first [deck rzctl deck_rzctl.cir {{.param a_idle=0.2}}]
     set last [deck rzctl deck_rzctl.cir {{.param b_idle=0.2}}]

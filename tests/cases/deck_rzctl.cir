@@ -22,6 +22,7 @@ rzctl deck fixture: switch lines with known edges
 * SUPPLIES
 * 1.8 V on 18 kohm is 100 uA and on 9 kohm 200 uA.
 .param load_a=18k load_b=9k
+.param a_before=0 b_before=0
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
 rdda vdda 0 {load_a}
@@ -34,12 +35,13 @@ rck40a cks clk40a 50
 rck160b cks clk160b 50
 
 * XA, 40 MV RANGE
-* Decisions 1 0 1 1 0: dp in cycles 0, 2 and 3, dn in cycles 1 and 4, dn high before the first edge
+* Decisions 1 0 1 1 0: dp in cycles 0, 2 and 3, dn in cycles 1 and 4; a_before and b_before
+* raise a dn line before the first edge.
 vdpa dp40a 0 pwl(0 0
 + {f1+a_dp1r-0.1n} 0 {f1+a_dp1r+0.1n} {a_dp} {r2+a_dp1f-0.1n} {a_dp} {r2+a_dp1f+0.1n} 0
 + {f3+pr-0.1n} 0 {f3+pr+0.1n} {a_dp} {r4+pf-0.1n} {a_dp} {r4+pf+0.1n} 0
 + {f4+pr-0.1n} 0 {f4+pr+0.1n} {a_dp} {r5+pf-0.1n} {a_dp} {r5+pf+0.1n} 0)
-vdna dn40a 0 pwl(0 {vdd} {r1+pf-0.1n} {vdd} {r1+pf+0.1n} 0
+vdna dn40a 0 pwl(0 {a_before} {td0-1n} {a_before} {td0-0.5n} 0
 + {f2+pr-0.1n} 0 {f2+pr+0.1n} {vdd} {r3+pf-0.1n} {vdd} {r3+pf+0.1n} 0
 + {f5+pr-0.1n} 0 {f5+pr+0.1n} {vdd} {r6+pf-0.1n} {vdd} {r6+pf+0.1n} 0)
 vrza rz40a 0 pwl(0 0
@@ -55,7 +57,7 @@ vdpb dp160b 0 pwl(0 0
 + {f1+pr-0.1n} 0 {f1+pr+0.1n} {b_dp} {r2+pf-0.1n} {b_dp} {r2+pf+0.1n} 0
 + {f3+pr-0.1n} 0 {f3+pr+0.1n} {b_dp} {r4+pf-0.1n} {b_dp} {r4+pf+0.1n} 0
 + {f4+pr-0.1n} 0 {f4+pr+0.1n} {b_dp3} {r5+pf-0.1n} {b_dp3} {r5+pf+0.1n} 0)
-vdnb dn160b 0 pwl(0 {vdd} {r1+pf-0.1n} {vdd} {r1+pf+0.1n} 0
+vdnb dn160b 0 pwl(0 {b_before} {td0-1n} {b_before} {td0-0.5n} 0
 + {f2+pr-0.1n} 0 {f2+pr+0.1n} {vdd} {r3+pf-0.1n} {vdd} {r3+pf+0.1n} 0
 + {f5+b_dn2r-0.1n} 0 {f5+b_dn2r+0.1n} {vdd} {r6+b_dn2f-0.1n} {vdd} {r6+b_dn2f+0.1n} 0)
 vrzb rz160b 0 pwl(0 0
