@@ -3,8 +3,9 @@ source [file join [file dirname [info script]] pool.tcl]
 
 set lsb_mv 0.25
 # Solver options and maximum step of every modulator transient. 20 ns gave the same
-# bitstream as 10 ns at tt, in 3/4 of the time.
-set solver {options {} step 20n}
+# bitstream as 10 ns at tt, in 3/4 of the time. KLU passed the paired runs against the
+# default solver (doc/solver.rst, batch of 78abbd7) with 17% to 22% less CPU time.
+set solver {options klu step 20n}
 set pi 3.141592653589793
 
 proc environment {name} {
