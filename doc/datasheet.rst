@@ -114,6 +114,8 @@ Operating conditions
      - -40 to 85 °C
    * - Clock
      - 1.024 MHz, low for 50% ±0.1% of the period, edges of 1 ns
+   * - Clock start
+     - any time after the supply; every DAC line stays open until the first rising edge
    * - References
      - refp 1.30 V, refn 0.50 V, vcm 0.90 V, each through 50 Ω or less
    * - Input
@@ -131,17 +133,17 @@ Performance
 -----------
 
 Every figure below comes from the ``signoff run`` of ``bash .ci/run`` in a fresh clone of
-commit 548dcf4 with an empty HOME, on 2026-12-26. It exited 0 after 2,160 s, and
-signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. The CI runs of
-33335ea and 7c9b192 gave the same table to every printed digit, and so did that of
-a75b7e6, the final commit (2,258 s). "Extracted" is
+commit cec8b48 with an empty HOME, on 2026-12-26. It exited 0 after 1,823 s, and
+signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. Every
+modulator transient ran with KLU, which passed the paired solver runs. "Extracted" is
 the extracted netlist of the drawn first integrator with the other blocks as schematics;
 "schematic" is the block's own schematic; "model" is the real-number model with parameters
-from the block run at tt; "logic" is the calibration block in Icarus or through the stock
-OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss (1.7 V, -40 °C, resistors and capacitors
-high) and ff (1.9 V, 85 °C, low), and mismatch samples run at tt. At ss and ff the
-modulator is trimmed with a bridge offset of +3.1 mV on ±160 mV and -2.6 mV on ±40 mV, so
-its rows there are read at trim codes 20 and 42. The slow and fast timing corners are the
+from the block run at the same corner; "logic" is the calibration block in Icarus or
+through the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss (1.7 V, -40 °C,
+resistors and capacitors high) and ff (1.9 V, 85 °C, low), and mismatch samples run at
+tt. At ss and ff the modulator is trimmed with a bridge offset of +3.1 mV on ±160 mV and
+-2.6 mV on ±40 mV, so its rows there are read at trim codes 20 and 42. The slow and fast
+timing corners are the
 flow's own (see Calibration). Every row is met.
 
 .. list-table::
@@ -175,17 +177,17 @@ flow's own (see Calibration). Every row is met.
      - extracted
    * - ota1_cm_pm
      - ≥ 55°
-     - 79.5°
+     - 79.4°
      - ss
      - extracted
    * - ota2_pm
      - ≥ 55°
-     - 89.2°
-     - ff
+     - 77.4°
+     - tt
      - schematic
    * - ota2_cm_pm
      - ≥ 55°
-     - 96.0°
+     - 96.1°
      - ff
      - schematic
    * - bias_pm
@@ -200,12 +202,12 @@ flow's own (see Calibration). Every row is met.
      - schematic
    * - function_typ
      - ≤ 2%
-     - 0.13% (0.10% on ±40 mV)
+     - 0.11% (0.07% on ±40 mV)
      - tt, ±160 mV
      - extracted
    * - supply_current
      - ≤ 0.8 mA
-     - 0.415 mA
+     - 0.428 mA
      - tt, ±160 mV
      - extracted
    * - recovered_error
@@ -215,22 +217,22 @@ flow's own (see Calibration). Every row is met.
      - extracted
    * - offset_trimmed
      - ≤ 0.3 mV
-     - 0.084 mV
+     - 0.078 mV
      - ss, ±40 mV
      - extracted
    * - offset_sigma
      - ≤ 2.5 mV
-     - 0.34 mV (sigma of 8 samples)
+     - 0.55 mV (sigma of 8 samples)
      - tt, ±160 mV
      - extracted, mismatch
    * - offset_trimmed_mismatch
      - ≤ 0.3 mV
-     - 0.15 mV
-     - tt, ±160 mV, sample 6
+     - 0.12 mV
+     - tt, ±160 mV, sample 1
      - extracted, mismatch
    * - range_ratio
      - 3.96 to 4.04
-     - 3.992 to 4.003 (16 samples)
+     - 3.993 to 4.009 (16 samples)
      - tt
      - extracted, mismatch
    * - noise
@@ -240,17 +242,17 @@ flow's own (see Calibration). Every row is met.
      - extracted, estimate from .noise
    * - model_agreement
      - ≤ 0.5% of full scale
-     - 0.061% (0.045% on ±40 mV)
-     - tt, ±160 mV
+     - 0.045% (0.030% on ±160 mV)
+     - tt, ±40 mV
      - model against extracted
    * - sndr (stretch)
      - ≥ 85 dB
-     - 93.7 dB, full-scale sine
+     - 93.2 dB, full-scale sine
      - tt
      - model
    * - calibration
      - ≤ 1 step
-     - 1 step (148 of 150 landings on the nearest code)
+     - 1 step
      - tt
      - model and logic
    * - reset_unknown
@@ -305,12 +307,12 @@ flow's own (see Calibration). Every row is met.
      - schematic
    * - fullscale_error
      - ≤ 2%
-     - 1.23%
+     - 0.24%
      - ss, ±40 mV
      - extracted
    * - offset_injected
      - ≤ 0.3 mV
-     - 0.084 mV
+     - 0.078 mV
      - ss, ±40 mV
      - extracted
    * - resistor_noise
@@ -345,17 +347,17 @@ flow's own (see Calibration). Every row is met.
      - schematic, mismatch
    * - trim_loop_pm
      - ≥ 55°
-     - 72.4°
-     - ff
+     - 67.6°
+     - ss
      - schematic
    * - trim_startup
      - ≤ 2%
-     - 0.18%
+     - 0.25%
      - ss
      - schematic
    * - comp_delay
      - ≤ 20 ns
-     - 1.0 ns
+     - 1.6 ns
      - ss
      - schematic
    * - comp_sign
@@ -373,11 +375,127 @@ flow's own (see Calibration). Every row is met.
      - 0.069 ns
      - ff
      - schematic
-   * - range_gating, dout_follow
+   * - range_gating, dac_idle_before_clock, dout_follow
      - 1
-     - 1 and 1
-     - tt
+     - 1, 1 and 1
+     - every corner
      - schematic
+   * - startup_cycles
+     - ≤ 32 cycles
+     - 23 cycles
+     - ff, ±40 mV
+     - extracted
+   * - loop_runs
+     - ≤ 8 bits
+     - 5 bits
+     - ff, ±160 mV
+     - extracted
+   * - swing_headroom
+     - ≥ 0.2 V
+     - 0.68 V
+     - ss, ±160 mV
+     - extracted
+   * - swing_headroom_low_supply
+     - ≥ 0.2 V
+     - 0.58 V (0.59 V at 85 °C)
+     - ff, 1.7 V, -40 °C, ±160 mV
+     - extracted
+   * - swing_model_agreement
+     - ≤ 25%
+     - 9.6%
+     - ss, ±40 mV
+     - model against extracted
+   * - sndr_corners
+     - ≥ 85 dB
+     - 93.0 dB (93.7 dB at ss)
+     - ff, ±160 mV
+     - model with the corner's parameters and noise
+
+The loop at the corners
+-----------------------
+
+We read the bitstream and both integrator outputs cycle by cycle from the first clock
+edge at each corner, on the extracted core, and mended what the DC rows had not seen
+(doc/failures.rst gives each cause and the figures before the change):
+
+- The trim DAC's gate loop let its units run at up to 200 times their current at power-up
+  (0.5 V referred to the input at code 42), which overloaded the loop at full scale for up
+  to 82 cycles. Its compensation now returns to vdd, so the follower holds the units off
+  until the bias is up; after the first edge the output departs from its operating point
+  by at most 19.6 mV at codes 0 and 63 (ff; 8.9 mV at ss, 3.1 mV at tt).
+- OTA1 sat at the rails until five cycles after the first edge while its 45 pF load gates
+  slewed. A copy of the loads now trips a pull-down on those gates while the loads carry
+  under half their current, and OTA1 leaves saturation by 10.4 µs at every corner.
+- The RZ control held a DAC line on while the clock idled low before its first edge. Every
+  line now stays open until the clock runs, so the clock may start at any time after the
+  supply.
+- At ff the zero (Rz·C2) had fallen to 1.36 T, and the comparator's latch resolved on its
+  own imbalance for |v2| up to 18 mV, so the loop held runs of 9 to 14 equal bits and swung
+  about twice as wide as its model. The zero now sits at 3.1 T nominal (TAUZ 3.04 µs at tt,
+  3.71 µs at ss, 2.40 µs at ff from the block runs), and the comparator's tail is slowed
+  so that its pair integrates the input before the latch regenerates.
+
+From the modulator jobs of the same CI run (extracted; model with the corner's
+parameters):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner, range
+     - Start-up at ±1.0, cycles
+     - Longest run at ±0.5
+     - Headroom at ±1.0
+     - v1, v2 rms at +1.0, transistors
+     - Model rms against transistors
+     - Model SNDR
+   * - tt, ±40 mV
+     - 16
+     - 4
+     - 0.84 V
+     - 0.028, 0.034 V
+     - 6.0%
+     -
+   * - tt, ±160 mV
+     - 17
+     - 4
+     - 0.75 V
+     - 0.111, 0.132 V
+     - 6.8%
+     - 93.2 dB (sndr)
+   * - ss, ±40 mV
+     - 0
+     - 4
+     - 0.75 V
+     - 0.023, 0.026 V
+     - 9.6%
+     -
+   * - ss, ±160 mV
+     - 0
+     - 3
+     - 0.68 V
+     - 0.091, 0.106 V
+     - 5.3%
+     - 93.7 dB
+   * - ff, ±40 mV
+     - 23
+     - 4
+     - 0.84 V
+     - 0.035, 0.044 V
+     - 7.3%
+     -
+   * - ff, ±160 mV
+     - 23
+     - 5
+     - 0.71 V
+     - 0.143, 0.183 V
+     - 5.7%
+     - 93.0 dB
+
+The start-up is the count of cycles from the first edge until \|v2\| stays within twice its
+peak over the window's last 128 cycles. At tt and ff OTA1 now integrates the input for
+about a microsecond before the first edge with every DAC line open, which the loop works
+off in 16 to 23 cycles; at ss OTA1 comes up just before the edge.
 
 Calibration
 -----------
@@ -486,13 +604,13 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
      - 0.987 µs
      - 0.944 µs (the drawn array adds about 1 pF a side)
    * - TAU2 = R2 C2, TAUZ = Rz C2
-     - 5.649 µs, 1.726 µs
-     - 5.600 µs, 1.709 µs
+     - 5.684 µs, 3.037 µs
+     - 5.600 µs, 3.027 µs (3.1 T)
    * - OTA1 and OTA2 gain at 10 Hz
      - 77.3 dB, 58.1 dB
      -
    * - Output limits, v1 and v2
-     - 1.463 V, 1.577 V
+     - 1.463 V, 1.578 V
      -
    * - DAC level, ±160 mV and ±40 mV
      - 199.71 mV, 49.95 mV
@@ -501,7 +619,7 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
      - 0.255 mV
      - 0.25 mV
    * - Offset at code 32, ±160 mV and ±40 mV
-     - -0.024 mV, below 1 nV
+     - +0.024 mV, about 1 nV
      -
 
 .. list-table::
@@ -512,27 +630,27 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
      - ±160 mV
      - ±40 mV
    * - agreement_pct_fs (±Vfs/2, at most 0.5%)
-     - 0.061% of full scale
+     - 0.030% of full scale
      - 0.045% of full scale
    * - Worst difference over ±0.5, ±0.75 and ±1.0 of full scale
      - 0.061% of full scale
-     - 0.136% of full scale, at -Vfs
+     - 0.061% of full scale
    * - Peak |v1| at ±Vfs, transistors and model
-     - 0.404 V, 0.380 V
-     - 0.135 V, 0.073 V
+     - 0.259 V, 0.253 V
+     - 0.067 V, 0.068 V
    * - Peak |v2| at ±Vfs, transistors and model
-     - 0.315 V, 0.271 V
-     - 0.162 V, 0.051 V
+     - 0.241 V, 0.240 V
+     - 0.062 V, 0.064 V
 
 Both peaks are read over the same measured window: the model's after each half-period
-update, where its extremes lie, and the transistors' over the whole waveform. The model's
-testbench used to read only the values that the rising edges left. Reading both edges
-raised the model's peaks on ±40 mV by at most 7 mV (the model alone with the tt
-parameters of one block run on the extracted core), so the edges explain little of the
-difference. On ±40 mV the transistors still swing about 60 mV more on v1 and 110 mV more on
-v2 at full scale, while the recovered inputs agree to 0.14% of full scale. We have not
-traced that difference. It does not scale with the range as a DAC level would, and every
-swing stays far below the limits.
+update, where its extremes lie, and the transistors' over the whole waveform. Before the
+loop's mends the transistors swung about 60 mV more on v1 and 110 mV more on v2 at full
+scale on ±40 mV than the model did, and we had not traced why. With the zero at 3.1 T and
+the comparator's tail slowed, the peaks at full scale agree within 4% on both ranges at
+tt, and the rms over the window within 10% at every corner (swing_model_agreement). The
+latch's wrong decisions at small v2, which the model does not have, had widened the
+loop's swings most on ±40 mV, where v2 is smallest; we did not run the tt points with
+one of the two mends alone, so their shares are not separated.
 
 Noise
 -----

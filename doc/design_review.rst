@@ -20,8 +20,12 @@ which ended in SIGNOFF PASS; the run of 7c9b192 gave the same table in 2,376 s. 
 of the sign-off cost after those runs added cases 26 to 28. Their results come from the
 paired solver runs of commits 6b5efb3 and cf3d70c (doc/solver.rst) and from `bash .ci/run`
 in a fresh clone of commit 548dcf4 on 2026-12-26, which ended in SIGNOFF PASS on both
-configurations in 2,160 s with the same table. The run of a75b7e6, the final commit, gave
-the same table in 2,258 s.
+configurations in 2,160 s with the same table. The run of a75b7e6 gave the same table in
+2,258 s. A cycle-by-cycle reading of the landed design's waveforms at the corners added
+cases 29 to 32. Their results come from `bash .ci/run` in a fresh clone of commit cec8b48
+on 2026-12-26, which ended in SIGNOFF PASS on both configurations in 1,823 s, and the
+figures before the change from ``signoff sim`` runs of the modulator job named in
+doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +314,60 @@ the same table in 2,258 s.
        2,160 s (36.0 minutes, CI run of 548dcf4) against 30 minutes: the pool's runs alone
        fill 1,799 s at 192 s a transient, and no solver setting passed the paired test, so
        the gap of 6 minutes stays open.
+   * - 29
+     - The trim DAC's start-up spike overloads the loop when the input is near full scale
+       on the side that its code leans, and a run-length row at full scale cannot tell
+       start-up from damping.
+     - fullscale_error reads a start-up defect (1.23% at ss on ±40 mV), and a headroom
+       row would read the same excursion.
+     - The trim DAC's gate-loop capacitors return to vdd, so the follower holds the units
+       off until the bias is up, and xpull sinks about three times ibt, so the gate settles
+       before the supply ramp ends. Start-up is read as a settling time: the cycles from
+       the first clock edge until \|v2\| stays within twice its peak over the window's
+       last 128 cycles, at most 32, at the ±1.0 points.
+     - startup_cycles, its figure before the change in doc/failures.rst, fullscale_error
+       at ss and ff, startup_excursion_mv of the trim bench
+     - Met. startup_cycles reads at most 23 cycles (ff, ±40 mV; 0 at ss, 16 and 17 at tt),
+       against 82 at ss on ±40 mV, 48 at ff on ±40 mV and 76 at ff on ±160 mV before the
+       trim DAC's mend. Two more causes showed on the way and were mended: OTA1 sat at the
+       rails until five cycles after the first edge (34 cycles at tt on ±40 mV), and the
+       RZ control held a DAC line on while the clock idled low (dac_idle_before_clock, 1
+       at every corner). fullscale_error 0.24% at worst (ss, ±40 mV), from 1.23%. The
+       trim DAC departs from its operating point by at most 19.6 mV after the first edge
+       (ff), from 1.5 V.
+   * - 30
+     - The loop at ff loses its damping because the zero follows the RC spread, and the
+       comparator resolves on its own imbalance at ff; peak swings scatter too much to
+       compare.
+     - A loop near its edge at a corner of the specification, with swings that no DC row
+       sees, judged by a model that could not reproduce them.
+     - The zero at 3.1 T (Rz 374.6 kΩ), 2.26 T at the low end of the spread, with R2
+       kept since the swing at full scale falls; the comparator's tail slowed (w = 1 µm,
+       l = 0.5 µm) so that the pair integrates the input before the latch regenerates.
+       The model is compared on the rms over the window.
+     - loop_runs, swing_model_agreement, sndr_corners, the ideal-loop table and the
+       comparator's cycle-by-cycle reading in doc/failures.rst
+     - Met. loop_runs 5 at worst (ff, ±160 mV), from 9 to 14 at ff; the model with each
+       corner's parameters gives 3 to 4. swing_model_agreement 9.6% at worst (ss, ±40 mV),
+       and at full scale the transistors' and the model's peaks now agree within 8% on
+       both ranges. sndr_corners 93.0 dB at ff and 93.7 dB at ss. Before the comparator's
+       mend the ff loop on ±40 mV misread v2 in 55 of 251 cycles; after it, in none.
+   * - 31
+     - OTA2 runs into the supply at full scale at the fast corner, and the cold end with
+       low passives is worse.
+     - No output headroom at a condition inside the specification's ranges.
+     - The damping and the start-up mended (cases 29 and 30), which remove the excess
+       swing; the headroom held at every corner and at ff with 1.7 V at both
+       temperature ends.
+     - swing_headroom, swing_headroom_low_supply
+     - Met. swing_headroom 0.68 V at worst (ss, ±160 mV); swing_headroom_low_supply 0.58 V
+       at ff, 1.7 V and -40 °C, 0.59 V at 85 °C, where OTA2 had come within 21 mV of the
+       supply. R2 stays at 700 kΩ.
+   * - 32
+     - A row with ``at`` on the merged bench reruns the whole job.
+     - About 3 minutes of CI for nothing.
+     - The low-supply headroom row has a bench of its own (bench/modulator.tcl
+       headroom), which runs only +1.0 and -1.0 of full scale at code 32.
+     - The bench table
+     - Met. The headroom bench runs 2 jobs of 2 transients (586 CPU-s in all) beside the
+       merged jobs, in place of a rerun of the ff job at 1.7 V.

@@ -140,6 +140,25 @@ from the first clock edge, at each corner, on the extracted core.
   settles, by about 20 µs. It cannot go much lower with this loop: 3 nA units 20 µm long
   have a transit frequency near 26 kHz, so the loop takes about 4 µs to settle. xpull
   costs 15 to 20 µA of supply.
+- **OTA1 at the rails after power-up.** With the trim DAC mended, the +1.0 point at tt on
+  ±40 mV still took 34 cycles to settle (limit 32). ib turned OTA1's tail on while XMB1
+  alone slewed the 45 pF of load gates for about 4.5 µs, so both outputs rose to vdd,
+  lifted vgp and vgn through the integrating capacitors and, coming back, pulled the tail
+  out of saturation and sat at vss; OTA1 integrated again only at about 15.5 µs, five
+  cycles after the first clock edge, and the loop decided blind meanwhile. XMPULL now
+  pulls biasp down while XMSENSE, a copy of the loads, carries less than XMSINK (35% to 48%
+  of the load current), and is off in operation (3.6 pA at ff). OTA1 leaves saturation
+  with its output common mode within 50 mV of vcm at 9.5, 10.4 and 9.3 µs at tt, ss and ff
+  (extracted core, start-up of the +1.0 point on ±40 mV, run to 25 µs).
+- **The DAC held on before the first edge.** With OTA1 up before the first edge, that
+  point took 36 cycles and the -1.0 point 73 (from 4): the clock idles low before its
+  first edge, so the RZ control held dp or dn on with the comparator's power-up state,
+  and OTA1 integrated the input against a DAC pulse of 10 µs (v1 at -0.38 V by the edge).
+  With the bench's clock held high until 10 µs instead, both points read 0 cycles (copies
+  of the decks, not kept). The RZ control now keeps every line open until the clock runs:
+  a node charged on each CLK high and leaking through a long stack (it falls by at most
+  0.3 V in a CLK-low half) gates the range selects. The rzctl bench holds it
+  (dac_idle_before_clock).
 - **The zero followed the RC spread.** The plan placed Rz·C2 at 1.75 T from the
   (1 - z⁻¹)² prototype. At ff it fell to 1.36 T and the loop lost its damping. The ideal
   loop of the plan's form (bench/ideal_loop.tcl: the model with ideal blocks, 4,096
@@ -175,8 +194,9 @@ from the first clock edge, at each corner, on the extracted core.
   1.0 V in 0.25 ns at ff, before the input pair had integrated the input, and the latch
   resolved on its own imbalance. A tail of w = 1 µm, l = 0.5 µm gave no wrong decision
   in the same run, runs of at most 5 and v1's rms 0.038 V; comp_delay reads 1.6 ns at ss
-  (limit 20 ns). The comparator bench drives its inputs through 50 Ω with a 1 ns clock
-  edge, slower than the buffered clkc, and did not show it.
+  (limit 20 ns). The comparator bench (inputs through 50 Ω, 1 ns clock edge, ±1 mV) did not
+  show it, nor did copies of it at ff with a 0.1 ns edge and with 5 kΩ or 20 kΩ in series
+  with each input, so the bench does not cover this and the loop's own rows hold it.
 
 Benches
 -------
@@ -223,6 +243,11 @@ Benches
   and 0.147 to 0.191 V). KLU is not taken. abstol = 1e-10, vntol = 1e-5 and
   chgtol = 1e-12 with KLU took 44% to 51% less and read the input up to 2.4 mV low at ss,
   and a 50 ns maximum step with KLU stretched the start-up at ss on ±160 mV to 41 cycles.
+- **KLU after the loop's mends.** On 0ef4460 (zero, trim DAC and comparator mended) KLU
+  again missed by one figure: its mean longest run at ff on ±160 mV was 4.83 against the
+  reference's 5 in all six runs. On 78abbd7 (OTA1's start-up and the RZ control's clock
+  gate added) its means lay within 2 µV of the reference and inside every spread, with
+  17% to 22% less CPU time, and it is taken (doc/solver.rst).
 - **The bench order did not move the jobs.** With the offset bench listed before the
   modulator bench in signoff/redzo.toml, signoff still started the six modulator jobs
   first (0 to 10 s) and the offset jobs two at a time behind them (12 s, then one as each

@@ -36,91 +36,105 @@ the list in `signoff/pending`, which `make test` prints first.
 ## Results
 
 All figures come from the `signoff run` of `bash .ci/run` in a fresh clone of commit
-548dcf4 with an empty HOME, on 2026-12-26, run alone on 8 cores. It exited 0 after
-2,160 s, both signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS, the
-lock matched and the four planted faults were caught. The table is the same to every
-printed digit as that of the CI runs of 33335ea and 7c9b192, since the transistor runs are
-unchanged. "Extracted" means the
-extracted netlist of the drawn first integrator with the other blocks as schematics;
-"schematic" means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V,
--40 °C, res and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at
-tt. At ss and ff the modulator job trims with a bridge offset of +3.1 mV on ±160 mV and
--2.6 mV on ±40 mV, so recovered_error, offset_trimmed and fullscale_error there are read
-with the trim away from code 32 (codes 20 and 42). The noise figure is an estimate from
-.noise with the DAC held, because ngspice has no periodic noise analysis. "Model" rows run
-the real-number model with parameters from the block run at the same corner, and "logic"
-rows the calibration block in Icarus or through the flow.
+cec8b48 with an empty HOME, on 2026-12-26, run alone on 8 cores. It exited 0 after
+1,823 s, both signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS, the
+lock matched and the four planted faults were caught. "Extracted" means the extracted
+netlist of the drawn first integrator with the other blocks as schematics; "schematic"
+means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V, -40 °C, res
+and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at tt. At ss
+and ff the modulator job trims with a bridge offset of +3.1 mV on ±160 mV and -2.6 mV on
+±40 mV, so recovered_error, offset_trimmed and fullscale_error there are read with the
+trim away from code 32 (codes 20 and 42). The noise figure is an estimate from .noise with
+the DAC held, because ngspice has no periodic noise analysis. "Model" rows run the
+real-number model with parameters from the block run at the same corner, and "logic" rows
+the calibration block in Icarus or through the flow. Every modulator transient runs with
+KLU, which passed the paired solver runs (see Solver settings).
 
 A DC figure of one transient resolves what the loop repeats to. At +0.5 of full scale and
-code 32, moving the input by 0.5 µV in six steps moved the recovered input by 6.1 µV at ss
-on ±40 mV, 24.2 µV at ss on ±160 mV, 54.5 µV at ff on ±40 mV and 96.9 µV at ff on ±160 mV
-(paired solver runs, reference, extracted; doc/solver.rst). So recovered_error and
-fullscale_error resolve about 0.03% at ss and 0.1% to 0.3% at ff. If a shorted input
-repeats as the half-scale point does, offset_trimmed resolves about 0.05 to 0.1 mV at ff.
+code 32, moving the input by 0.5 µV in six steps moved the recovered input by 12.1 µV at
+ss on ±40 mV, 0.0 µV at ss on ±160 mV, 6.1 µV at ff on ±40 mV and 48.4 µV at ff on
+±160 mV (paired solver runs of 78abbd7, reference solver, extracted; doc/solver.rst). So
+recovered_error and fullscale_error resolve about 0.06% or better. Before the loop's
+mends the same runs moved by up to 96.9 µV at ff.
 
 | Row | Limit | Worst, where (range over the runs) | Source |
 |---|---|---|---|
 | ota1_gain | ≥ 60 dB | 76.4 dB at ff (76.4 to 81.1) | extracted |
 | ota1_ugf | ≥ 10 MHz | 12.7 MHz at ff (12.7 to 13.6) | extracted |
 | ota1_pm | ≥ 55° | 64.9° at ff (64.9 to 83.2) | extracted |
-| ota1_cm_pm | ≥ 55° | 79.5° at ss (79.5 to 84.0) | extracted |
-| ota2_pm | ≥ 55° | 89.2° at ff (89.2 to 91.5) | schematic |
-| ota2_cm_pm | ≥ 55° | 96.0° at ff (96.0 to 107.0) | schematic |
+| ota1_cm_pm | ≥ 55° | 79.4° at ss (79.4 to 83.9) | extracted |
+| ota2_pm | ≥ 55° | 77.4° at tt (77.4 to 78.3) | schematic |
+| ota2_cm_pm | ≥ 55° | 96.1° at ff (96.1 to 107.2) | schematic |
 | bias_pm | ≥ 55° | 66.2° at ss (66.2 to 69.9) | schematic |
 | bias_startup | ≤ 20 µs | 8.7 µs at ss (7.3 to 8.7) | schematic |
-| function_typ | ≤ 2% | 0.13% at tt, ±160 mV (0.10 on ±40 mV) | extracted |
-| supply_current | ≤ 0.8 mA | 0.415 mA at tt | extracted |
-| recovered_error | ≤ 2% | 0.45% at ss, ±40 mV (0.07 to 0.45) | extracted |
-| offset_trimmed | ≤ 0.3 mV | 0.084 mV at ss, ±40 mV (0.000 to 0.084) | extracted |
-| offset_sigma | ≤ 2.5 mV | 0.34 mV, tt, 8 samples, ±160 mV (0.26 on ±40 mV) | extracted |
-| offset_trimmed_mismatch | ≤ 0.3 mV | 0.15 mV, tt, 8 samples a range | extracted |
-| range_ratio | 3.96 to 4.04 | 3.992 to 4.003, tt, 16 samples, in both configurations | extracted |
+| function_typ | ≤ 2% | 0.11% at tt, ±160 mV (0.07 on ±40 mV) | extracted |
+| supply_current | ≤ 0.8 mA | 0.428 mA at tt | extracted |
+| recovered_error | ≤ 2% | 0.45% at ss, ±40 mV (0.04 to 0.45) | extracted |
+| offset_trimmed | ≤ 0.3 mV | 0.078 mV at ss, ±40 mV (0.000 to 0.078) | extracted |
+| offset_sigma | ≤ 2.5 mV | 0.55 mV, tt, 8 samples, ±160 mV (0.40 on ±40 mV) | extracted |
+| offset_trimmed_mismatch | ≤ 0.3 mV | 0.12 mV, tt, 8 samples a range | extracted |
+| range_ratio | 3.96 to 4.04 | 3.993 to 4.009, tt, 16 samples, in both configurations | extracted |
 | noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.56 to 2.17) | extracted, estimate from .noise |
-| model_agreement | ≤ 0.5% of full scale | 0.061% at tt, ±160 mV (0.045 on ±40 mV) | model against extracted |
-| sndr (stretch) | ≥ 85 dB | 93.7 dB at tt, full-scale sine | model |
-| calibration | ≤ 1 step | 1 step at tt, 148 of 150 landings on the nearest code | model and logic, offsets from the extracted core |
+| model_agreement | ≤ 0.5% of full scale | 0.045% at tt, ±40 mV (0.030 on ±160 mV) | model against extracted |
+| sndr (stretch) | ≥ 85 dB | 93.2 dB at tt, full-scale sine | model |
+| calibration | ≤ 1 step | 1 step at tt | model and logic, offsets from the extracted core |
 | reset_unknown | 0 | 0 | logic, Icarus |
 | flow_drc, flow_antenna | 0 | 0 and 0 | logic, OpenROAD flow |
 | setup_slack_slow, setup_slack_fast | ≥ 0 ns | 386.0 ns and 387.4 ns, 5% derate | logic, OpenROAD flow |
 | hold_slack_slow, hold_slack_fast | ≥ 0 ns | 0.865 ns and 0.196 ns, 5% derate | logic, OpenROAD flow |
-| fullscale_error (project) | ≤ 2% | 1.23% at ss, ±40 mV (0.08 to 1.23), every corner | extracted |
-| offset_injected (project) | ≤ 0.3 mV | 0.084 mV at ss, ±40 mV (0.019 to 0.084) | extracted |
+| fullscale_error (project) | ≤ 2% | 0.24% at ss, ±40 mV (0.03 to 0.24), every corner | extracted |
+| offset_injected (project) | ≤ 0.3 mV | 0.078 mV at ss, ±40 mV (0.019 to 0.078) | extracted |
+| startup_cycles (project) | ≤ 32 cycles | 23 cycles at ff, ±40 mV (0 to 23) | extracted |
+| loop_runs (project) | ≤ 8 bits | 5 at ff, ±160 mV (3 to 5) | extracted |
+| swing_headroom (project) | ≥ 0.2 V | 0.68 V at ss, ±160 mV (0.68 to 0.84) | extracted |
+| swing_headroom_low_supply (project) | ≥ 0.2 V | 0.58 V at ff, 1.7 V, -40 °C (0.59 at 85 °C) | extracted |
+| swing_model_agreement (project) | ≤ 25% | 9.6% at ss, ±40 mV (5.3 to 9.6) | model against extracted |
+| sndr_corners (project) | ≥ 85 dB | 93.0 dB at ff (93.7 at ss) | model with the corner's parameters and noise |
 | duty_error (project) | ≤ 2% | 0.32% at tt, ±160 mV, CLK low 49.9% | extracted |
 | ota1_tail_margin (project) | ≥ 50 mV | 188 mV at ss | extracted |
 | ota2_tail_margin (project) | ≥ 50 mV | 192 mV at ss | schematic |
 | resistor_noise (project) | 0.9 to 1.1 | 1.00 at every corner | kit model |
 | trim_step (project) | 0.2375 to 0.2625 mV | 0.251 to 0.258 mV | schematic |
 | trim_dnl (project) | ≤ 0.2 LSB | 0.123 LSB, tt, 16 samples | schematic |
-| trim_loop_pm (project) | ≥ 55° | 72.4° at ff | schematic |
-| trim_startup (project) | ≤ 2% | 0.18% at ss | schematic |
-| comp_delay (project) | ≤ 20 ns | 1.0 ns at ss | schematic |
+| trim_loop_pm (project) | ≥ 55° | 67.6° at ss | schematic |
+| trim_startup (project) | ≤ 2% | 0.25% at ss | schematic |
+| comp_delay (project) | ≤ 20 ns | 1.6 ns at ss | schematic |
 | dac_pulse (project) | ≤ 0.5 ns | 0.34 ns at ss | schematic |
 | dac_dead_time (project) | ≥ 0.05 ns | 0.069 ns at ff | schematic |
+| dac_idle_before_clock (project) | 1 | 1 at every corner | schematic |
 
 Every row above is met, and so are the trim span and zero, comparator sign, range gating
 and DOUT rows not shown (see `build/signoff/redzo/spec/table.md` after a run, or the
-datasheet). `signoff/pending` is empty. The calibration landed 148 of its 150 searches on
-the nearest code, as before the calibrations were split over five processes. At ss and
-ff the errors grew with the trim away from code 32 (see below), where the fullscale job at
-code 32 of ba229ab read at most 0.22% at any corner. The peak swings there are large (v2
-0.99 V differential at ss on ±40 mV, 1.10 V at ff on ±160 mV and 1.12 V at ff on ±40 mV,
-same run).
+datasheet). `signoff/pending` is empty. The swing rows read the merged jobs' ±1.0 points
+(start-up, headroom, the model's rms against the transistors') and ±0.5 points (longest
+run); the model's sine at ss and ff carries the noise run's in-band noise at that corner.
+
+The loop was read cycle by cycle from the first clock edge at each corner before these
+figures were taken, and four faults that no DC row saw were mended (doc/failures.rst):
+the trim DAC's gate loop let its units run at up to 200 times their current at power-up,
+which overloaded the loop at full scale for up to 82 cycles; OTA1 sat at the rails until
+five cycles after the first edge; the RZ control held a DAC line on while the clock idled
+low before its first edge; and at ff the zero had fallen to 1.36 T and the comparator's
+latch resolved on its own imbalance for |v2| up to 18 mV (55 of 251 decisions), so the
+loop ran runs of 9 to 14 and swung twice as wide as its model. The zero now sits at
+3.1 T nominal, TAUZ 3.04 µs at tt, 3.71 µs at ss and 2.40 µs at ff (block runs of the
+same CI run).
 
 The modulator from the modulator job of that run, recovered minus applied input (less the
-bridge offset at ss and ff) in % of the applied input:
+bridge offset at ss and ff) in % of the applied input's magnitude:
 
 | Corner, range | Trim code | -1.0 | -0.75 | -0.5 | +0.5 | +0.75 | +1.0 of full scale | Supply current |
 |---|---|---|---|---|---|---|---|---|
-| tt, ±40 mV | 32 | +0.081 | -0.093 | -0.103 | +0.011 | +0.032 | -0.035 | 0.414 mA |
-| tt, ±160 mV | 32 | -0.078 | -0.128 | -0.070 | +0.070 | +0.087 | +0.109 | 0.415 mA |
-| ss, ±40 mV | 42 | -0.220 | | -0.448 | -0.430 | | -1.228 | 0.370 mA |
-| ss, ±160 mV | 20 | -0.115 | | -0.070 | +0.249 | | +0.174 | 0.371 mA |
-| ff, ±40 mV | 42 | -0.196 | | -0.228 | -0.170 | | -0.446 | 0.474 mA |
-| ff, ±160 mV | 20 | -0.085 | | -0.234 | +0.096 | | +0.184 | 0.474 mA |
+| tt, ±40 mV | 32 | -0.026 | -0.073 | -0.011 | +0.042 | +0.073 | +0.011 | 0.428 mA |
+| tt, ±160 mV | 32 | -0.063 | -0.108 | -0.101 | +0.101 | +0.108 | +0.078 | 0.428 mA |
+| ss, ±40 mV | 42 | -0.235 | | -0.449 | -0.399 | | -0.204 | 0.382 mA |
+| ss, ±160 mV | 20 | -0.115 | | -0.070 | +0.249 | | +0.158 | 0.382 mA |
+| ff, ±40 mV | 42 | -0.120 | | -0.197 | -0.077 | | +0.014 | 0.490 mA |
+| ff, ±160 mV | 20 | -0.100 | | -0.111 | +0.127 | | +0.123 | 0.490 mA |
 
-At ss on ±40 mV every point reads about 0.087 mV low, the residual of the trim (0.084 mV,
-offset_trimmed), which is 0.44% of a 20 mV input; the +1.0 point reads a further 1.0% low.
-We have not traced that gain loss yet.
+At ss on ±40 mV every point reads about 0.08 mV low, the residual of the trim (0.078 mV,
+offset_trimmed), which is 0.39% of a 20 mV input. The +1.0 point there read a further
+1.0% low before the trim DAC's start-up was mended; it was the start-up overload.
 
 ## Drawn core
 
@@ -156,7 +170,8 @@ spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 | `make unit` | Runs the unit tests of the bench measurements, the decks' arithmetic, the logic benches' report readers and the spectrum. |
 | `make test` | Draws the core, then runs `signoff run` on signoff/redzo.toml with the unit tests and the other configurations in `signoff/` beside it, and prints their logs after it. Fails if any of them fails. |
 | `make plots` | Draws the core, runs the ota1, noise, model_sndr and modulator benches at tt and draws the datasheet's curves into doc/ (doc/plots.py). |
-| `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the modulator job at two, written to doc/crossings.rst. |
+| `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the modulator job at three, written to doc/crossings.rst. |
+| `tclsh bench/ideal_loop.tcl FOLDER [ZERO ...]` | Outside CI: the loop of the plan's form on the model with ideal blocks, over densities near 0.4 and 0.8 that are not exact fractions, for each zero in units of T: the longest run of equal bits and the largest swings (doc/failures.rst). |
 | `tclsh bench/solver.tcl run SETTING,...` | Outside CI: paired runs of the reference solver and each named setting of bench/modulator.tcl at ss and ff on both ranges (bench/solver.toml), about 8 minutes of 8 cores a setting and 10 for the reference; `report` writes every batch under build/solver to doc/solver.rst. |
 
 ## Ports
@@ -184,10 +199,18 @@ from the density with shorted inputs: code = 32 - round(offset / 0.25 mV). The s
 0.251 to 0.258 mV over the corners, so where the trimmed residual exceeds half a step the
 benches also run the neighbouring code on the residual's side and keep the smaller
 residual, as the search's last bit would. The trim DAC's unit sources carry 3 nA, and its
-gate loop settles it after power-up. When the modulator's measured window opens, 41.75 µs
-after the supply ramp starts (bench/window.spice, which the modulator runs and the trim
-deck both read), its output at code 63 is within 0.18% of its operating point at every
-corner (trim bench, schematic).
+gate loop holds them off until the bias is up and settles them after power-up. From the
+first clock edge its output departs from its operating point by at most 8.9, 3.1 and
+19.6 mV referred to the input at codes 0 and 63 at ss, tt and ff (startup_excursion_mv,
+from 1.5 V before), and when the modulator's measured window opens, 41.75 µs after the
+supply ramp starts (bench/window.spice, which the modulator runs and the trim deck both
+read), its output at code 63 is within 0.25% of its operating point at every corner
+(trim bench of the same CI run, schematic).
+
+The clock may start at any time after the supply: the RZ control keeps every DAC line
+open until the clock's first rising edge, and OTA1 is out of saturation by about 10.4 µs
+after a 10 µs supply ramp at every corner. From a first edge at 10.5 µs the loop settles
+within 23 cycles at every ±1.0 point (startup_cycles).
 
 ## Benches
 
@@ -201,7 +224,8 @@ runs the DC points and the block deck, and reads the model. A modulator transien
 | Job | Runs, in series | Where |
 |---|---|---|
 | modulator, tt | raw at code 32, then the trimmed and neighbour codes where needed, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9% and the block deck side by side, then the model at the six points of half CLK low | tt, 2 ranges |
-| modulator, ss and ff | as tt with a bridge offset of +3.1 mV (±160 mV) or -2.6 mV (±40 mV), then ±0.5 and ±1.0 of full scale; errors against the applied input less the bridge offset | ss and ff, 2 ranges |
+| modulator, ss and ff | as tt with a bridge offset of +3.1 mV (±160 mV) or -2.6 mV (±40 mV), then ±0.5 and ±1.0 of full scale with the block deck (and on ±160 mV the noise deck) side by side, then the model at the same points and on ±160 mV its full-scale sine of 2^18 cycles with that corner's parameters and noise; errors against the applied input less the bridge offset | ss and ff, 2 ranges |
+| headroom | ±1.0 of full scale at code 32 | ff at 1.7 V, -40 and 85 °C, ±160 mV |
 | offset | raw at code 32, then the trimmed and neighbour codes where needed | tt, 8 samples, 2 ranges |
 | calibration | both ranges' raw runs at code 32 and the block deck side by side, then 75 calibrations in cocotb on the model, in five Icarus processes of every fifth offset | tt |
 | model_sndr | the block deck and the noise deck side by side, then a full-scale sine of 2^18 cycles on the model and its spectrum | tt |
@@ -226,7 +250,7 @@ a core. Each command bench has `minutes = 60`. On 2 cores three jobs share the p
 count of the runs of each job through the pool's order gives about 43 minutes for the
 longest, a modulator job at ss.
 
-The CI run of 548dcf4 on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
+The CI run of cec8b48 on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
 clone. Transient CPU time is each transient's own timer summed; a deck's time is its wall
 time. Wall time runs from the first job's start to the last job's end. The pool never held
 more than 8 runs; with signoff's own deck runs, which start outside it, 9 were in flight at
@@ -234,37 +258,40 @@ most.
 
 | Bench | Jobs | Transients | Transient CPU time | Decks in the pool | Wall time | Most pool runs in flight |
 |---|---|---|---|---|---|---|
-| modulator | 6 (3 corners, 2 ranges) | 42 | 8,185 s | 2 block decks, 270 s | 1,898 s | 6 |
-| offset | 16 (8 samples, 2 ranges) | 28 | 5,279 s | | 1,859 s | 6 |
-| calibration | 1 | 2 | 364 s | 1 block deck, 138 s | 688 s, with 14 s of cocotb | 2 |
-| model_sndr | 1 | | | block and noise decks, 153 s | 363 s, with 8 s for the 2^18-cycle sine | 1 |
-| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 213 s of deck time in all | |
-| reset, flow | 2 | | | | under 1 s and 238 s | |
+| modulator | 6 (3 corners, 2 ranges) | 42 | 6,100 s | 6 block decks and 2 noise decks, 1,153 s | 1,625 s | 6 |
+| offset | 16 (8 samples, 2 ranges) | 24 | 3,245 s | | 1,126 s | 6 |
+| headroom | 2 (ff at 1.7 V, -40 and 85 °C) | 4 | 586 s | | 499 s | 2 |
+| calibration | 1 | 2 | 290 s | 1 block deck, 143 s | 752 s, with 16 s of cocotb | 2 |
+| model_sndr | 1 | | | block and noise decks, 166 s | 373 s, with the 2^18-cycle sine | 1 |
+| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 215 s of deck time in all | |
+| reset, flow | 2 | | | | under 1 s and 228 s | |
 
 Each command job, in seconds from the first job's start (same run):
 
 | Job | Start | End | Job | Start | End |
 |---|---|---|---|---|---|
-| modulator tt, ±40 mV | 5 | 1,903 | offset ±40 mV, sample 5 | 16 | 765 |
-| modulator tt, ±160 mV | 5 | 1,858 | offset ±40 mV, sample 6 | 16 | 417 |
-| modulator ss, ±40 mV | 5 | 1,818 | offset ±40 mV, sample 7 | 402 | 589 |
-| modulator ss, ±160 mV | 5 | 1,666 | offset ±40 mV, sample 8 | 413 | 1,177 |
-| modulator ff, ±40 mV | 5 | 1,459 | offset ±160 mV, sample 1 | 417 | 640 |
-| modulator ff, ±160 mV | 5 | 1,146 | offset ±160 mV, sample 2 | 581 | 1,378 |
-| offset ±40 mV, sample 1 | 5 | 413 | offset ±160 mV, sample 3 | 583 | 1,196 |
-| offset ±40 mV, sample 2 | 5 | 581 | offset ±160 mV, sample 4 | 590 | 801 |
-| offset ±40 mV, sample 3 | 5 | 583 | offset ±160 mV, sample 5 | 640 | 1,651 |
-| offset ±40 mV, sample 4 | 15 | 402 | offset ±160 mV, sample 6 | 765 | 1,713 |
-| model_sndr | 1,176 | 1,539 | offset ±160 mV, sample 7 | 801 | 1,017 |
-| calibration | 1,177 | 1,865 | offset ±160 mV, sample 8 | 1,017 | 1,863 |
-| reset | 1,196 | 1,196 | flow | 1,196 | 1,434 |
+| modulator tt, ±40 mV | 4 | 1,474 | offset ±40 mV, sample 7 | 279 | 414 |
+| modulator tt, ±160 mV | 4 | 1,411 | offset ±40 mV, sample 8 | 280 | 419 |
+| modulator ss, ±40 mV | 4 | 1,567 | offset ±160 mV, sample 1 | 411 | 798 |
+| modulator ss, ±160 mV | 4 | 1,629 | offset ±160 mV, sample 2 | 414 | 971 |
+| modulator ff, ±40 mV | 4 | 1,102 | offset ±160 mV, sample 3 | 419 | 1,020 |
+| modulator ff, ±160 mV | 4 | 1,268 | offset ±160 mV, sample 4 | 419 | 1,130 |
+| offset ±40 mV, sample 1 | 4 | 411 | offset ±160 mV, sample 5 | 457 | 670 |
+| offset ±40 mV, sample 2 | 4 | 419 | offset ±160 mV, sample 6 | 560 | 696 |
+| offset ±40 mV, sample 3 | 4 | 560 | offset ±160 mV, sample 7 | 671 | 812 |
+| offset ±40 mV, sample 4 | 11 | 457 | offset ±160 mV, sample 8 | 696 | 854 |
+| offset ±40 mV, sample 5 | 11 | 279 | model_sndr | 820 | 1,193 |
+| offset ±40 mV, sample 6 | 12 | 280 | calibration | 821 | 1,573 |
+| headroom, -40 °C | 971 | 1,468 | reset | 854 | 854 |
+| headroom, 85 °C | 1,020 | 1,470 | flow | 854 | 1,083 |
 
-The 72 transients took 192 s each on average with 8 in flight. The pool held 8 runs until
-1,772 s, and the last run ended at 1,903 s; the runs in flight over that tail left about
-58 s of the 8 cores idle. In the CI run of eebdd3a, at one job a core, the six modulator
-jobs held six of the eight places to the end, the offset jobs ran two at a time, and those
-with three runs in series started at 1,325 to 1,493 s and ended the rows at 2,120 s, with
-1 to 4 runs in flight over the last 400 s.
+The 72 transients took 142 s each on average with 8 in flight (192 s with the default
+solver in the CI run of 548dcf4); the pool's runs held 11,683 CPU-s, 1,460 s of the 8
+cores, against 1,629 s of rows, which the modulator job at ss on ±160 mV ended. In the
+CI run of eebdd3a, at one job a core, the six modulator jobs held six of the eight places
+to the end, the offset jobs ran two at a time, and those with three runs in series
+started at 1,325 to 1,493 s and ended the rows at 2,120 s, with 1 to 4 runs in flight over
+the last 400 s.
 
 ### Solver settings
 
@@ -278,12 +305,15 @@ every point, the mean of its six differences from the reference in recovered inp
 within 25 µV, and the mean over its six runs of each figure that the loop's rows read
 (the longest run of equal bits in the window, the start-up cycles, the rms of v1 and v2
 over the window) lies within the reference's own spread over its six runs. Two batches
-ran, of commits 6b5efb3 and cf3d70c, on the extracted core. No setting was taken, so
-every transient runs with the reference solver.
+ran on the design before the loop's mends, of commits 6b5efb3 and cf3d70c, and two
+after, of commits 0ef4460 and 78abbd7, all on the extracted core. KLU was taken on the
+last, and every modulator transient now runs with `.options klu` (bench/runs.tcl).
 
 | Setting | Mean difference in recovered input at ss 40, ss 160, ff 40, ff 160 mV | Loop figures outside the reference's spread | CPU time against the reference | Taken |
 |---|---|---|---|---|
-| `.options klu` | +2.0, +0.0, +9.1, -4.0 µV | longest run at ss on ±40 mV (5.17 against 5), rms of v1 and v2 at ff on ±160 mV (0.298 V against 0.254 to 0.282 V, 0.192 V against 0.147 to 0.191 V) | -18% to -23% | no |
+| `.options klu`, 78abbd7 | +2.0, +0.0, +0.0, +0.0 µV | none (longest run at ff on ±160 mV 4.33 against 4 to 5) | -17% to -22% | yes |
+| `.options klu`, 0ef4460 | +1.0, +0.0, +0.0, -12.1 µV | longest run at ff on ±160 mV (4.83 against 5) | -16% to -18% | no |
+| `.options klu`, 6b5efb3 | +2.0, +0.0, +9.1, -4.0 µV | longest run at ss on ±40 mV (5.17 against 5), rms of v1 and v2 at ff on ±160 mV (0.298 V against 0.254 to 0.282 V, 0.192 V against 0.147 to 0.191 V) | -18% to -23% | no |
 | KLU, 50 ns step | +3.0, +24.2, +35.3, -12.1 µV | 13 of 16, start-up 41 cycles at ss on ±160 mV | -31% to -33% | no |
 | KLU, abstol = 1e-10, vntol = 1e-5, chgtol = 1e-12 | -2,422, -1,942, -66, -388 µV | 15 of 16 | -44% to -51% | no |
 | the same with a 50 ns step | -233, -1,179, +57, -581 µV | 14 of 16 | -58% to -66% | no |
@@ -298,45 +328,52 @@ ff, the start-up 0 cycles everywhere, and a transient took 178 to 223 s of CPU t
 eight in flight. The same reference runs repeated to every printed digit in the second
 batch.
 
+After the loop's mends (zero at 3.1 T, the trim DAC's start-up and the comparator's tail,
+commit 0ef4460) the reference's spread over the same 0.5 µV fell to 6.1 µV at ss on
+±40 mV, 0.0 µV at ss on ±160 mV, 0.0 µV at ff on ±40 mV and 48.4 µV at ff on ±160 mV, the
+longest run was 3 to 4 at ss and 5 at ff, and the start-up 0 cycles everywhere.
+`.options klu` again came close: its mean differences were +1.0, +0.0, +0.0 and -12.1 µV
+with 16% to 18% less CPU time, and every loop figure lay inside the reference's spread
+except the longest run at ff on ±160 mV, whose mean over six runs was 4.83 against the
+reference's 5 in all six. It was not taken. The batch of 78abbd7 (OTA1's start-up and the
+RZ control's clock-present gate added) gave the reference a spread of 12.1, 0.0, 6.1 and
+48.4 µV and longest runs of 3 to 5, and KLU's means lay within 2 µV of the reference and
+inside every spread, with 17% to 22% less CPU time, so it is taken. The two batches
+before it differ only in where the reference's longest run at ff on ±160 mV fell.
+
 ### Budget
 
-| Term | CI run of 548dcf4 | CI run of eebdd3a |
+| Term | CI run of cec8b48 | CI run of 548dcf4 |
 |---|---|---|
-| Set-up, layout and signoff's start (.ci/setup makes the Python environment with an empty HOME) | 18 s | |
-| Unit tests | beside the rows | before the rows |
-| signoff/redzo.toml, rows | 1,904 s | 2,127 s |
-| of which the pool's runs: 72 transients and 5 decks | 14,389 CPU-s, 1,799 s at 8 cores | 14,519 CPU-s, 1,815 s at 8 cores |
-| of which the tail | about 58 s of 8 cores idle, from 1,772 s on | 1 to 4 runs in flight over the last 400 s |
-| of which the flow, the model's sine and cocotb, run beside the pool | 238 s, 8 s and 14 s | 65 s of cocotb |
-| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 238 s, with 19 and 21 s of cocotb | 288 s |
-| signoff/redzo_int1.toml (DRC, LVS, extraction, dacratio, the layout fault) | beside the rows | about 40 s after them |
-| Whole run | 2,160 s (36.0 minutes) | 2,504 s (41.7 minutes) |
+| Set-up, layout and signoff's start (.ci/setup makes the Python environment with an empty HOME) | 16 s | 18 s |
+| Unit tests and signoff/redzo_int1.toml | beside the rows | beside the rows |
+| signoff/redzo.toml, rows | 1,629 s | 1,904 s |
+| of which the pool's runs | 72 transients and 11 decks, 11,683 CPU-s, 1,460 s at 8 cores | 72 transients and 5 decks, 14,389 CPU-s, 1,799 s at 8 cores |
+| of which the runs that the loop's rows added | 4 headroom transients (586 CPU-s) and 4 block and 2 noise decks at ss and ff (about 880 s: the modulator's 1,153 s of decks less the 270 s of the two at tt in 548dcf4) | |
+| of which the flow, the model's sines and cocotb, run beside the pool | 228 s, under 10 s a sine, 16 s | 238 s, 8 s and 14 s |
+| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 178 s | 238 s |
+| Whole run | 1,823 s (30.4 minutes) | 2,160 s (36.0 minutes) |
 
-The CI run of a75b7e6, the final commit (after 548dcf4 only the documents and a mend
-that leaves behaviour as it was), exited 0 after 2,258 s (37.6 minutes) with SIGNOFF PASS
-on both configurations and the same table. Its 72 transients took 203 s each (14,648
-CPU-s), the rows 2,043 s with the pool full until 1,886 s and about 80 s of 8 cores idle
-in the tail, the faults 196 s and cocotb 15 s on the calibration job's path. The same runs
-thus vary by about 6% from one CI run to the next on this machine.
+The run of cec8b48 misses the specification's 30-minute aim by 23 s, against 6 minutes
+for 548dcf4 and 2,258 s for a75b7e6, the last run before the loop's mends. The loop's
+rows added 4 transients and 6 decks to the pool, about 1,470 CPU-s (180 s of 8 cores),
+and KLU took the 72 transients from 192 to 142 s each, 26% less (part of it from the
+loop's own mends, which left fewer edges: the reference took 170 to 210 s a transient
+in the paired runs of 78abbd7, against 178 to 223 s before). The rows now end with the
+modulator job at ss on ±160 mV, whose chain is the trim (raw, trimmed) and then the
+points with the block deck beside them. The gap of 23 s stays open; the block deck at
+ss and ff (about 140 s a run, beside the points) and the offset jobs' serial chains are
+what is left to move.
 
-The run of 548dcf4 misses the specification's 30-minute aim by 6 minutes. The order (1.5 jobs a core)
-took the rows to within about 105 s of the pool's own 1,799 s, the five cocotb processes
-took the calibrations from 65 s to 14 s on the rows' path and the faults from 288 s to
-238 s, and the unit tests and signoff/redzo_int1.toml now run beside the rows. What is
-left is the CPU time of a transient: the pool's runs alone fill 30 minutes of 8 cores at
-192 s a transient. For 1,800 s in all, with the faults, the set-up and the tail as they
-are, the 72 transients would have to take about 152 s each, 21% less. KLU took 18% to
-23% less CPU time in the paired runs, about the saving needed, but the paired test refused
-it (Solver settings), as it refused every setting tried. The gap stays open until a transient costs less by another means (fewer
-devices or edges in the loop) or a setting passes the paired test.
-
-The ratiometric range will add about 26 transients, about 5,000 CPU-s at 192 s each, so
-about 10 minutes on 8 cores (about 46 minutes in all). On 2 cores a transient takes about
-160 s (two in flight, earlier measurements), so today's 72 transients and 5 decks need
-about 101 minutes, signoff's decks and the flow about 4, the faults about 9 and the rest
-about 1: about 115 minutes, inside CI's 120-minute limit by little. With the ratiometric
-range the run would take about 150 minutes on 2 cores, past the limit, unless the CPU time
-a transient falls.
+The ratiometric range will add about 26 transients, about 3,700 CPU-s at 142 s each, so
+about 8 minutes on 8 cores (about 38 minutes in all). On 2 cores a transient took about
+160 s with the default solver (two in flight, earlier measurements), about 120 s with
+KLU if it saves there what it saves at eight in flight, so today's 72 transients and 11
+decks need about 84 minutes, signoff's decks and the flow about 4, the faults about 7 and
+the rest about 1: about 96 minutes, inside CI's 120-minute limit. With the ratiometric
+range the run would take about 150 minutes on 2 cores at the old cost a transient and
+about 125 at the new, past the limit by little. These 2-core figures are estimates from
+the counts, not runs.
 
 Four planted faults run in CI, each a patch applied to a copy of the project:
 
@@ -363,7 +400,7 @@ the crossings was met.
 | model/ | the real-number model of the modulator |
 | flow/ | the OpenROAD flow's configuration and the calibration logic's constraints |
 | layout/ | the Magic script of the drawn core and one script a part; png.py draws its picture |
-| bench/ | ngspice decks; the runners `modulator.tcl` (modulator and offset jobs) and `model.tcl` (calibration and sndr jobs), which share `runs.tcl` (run folders, decks, trim, DC points, block run and model points), `pool.tcl` (the run pool), `measure.tcl` (density, recovered input, waveform reading) and `window.spice` (clock and window); the block deck and testbench tops of the model, the cocotb calibration test, the spectrum, the reset and flow benches with their report readers `logic.tcl`, the census of a run's cost `census.tcl`, the follower that prints `make sim`'s runs `follow.tcl`, the crossings runner and its configuration, and the paired solver runs `solver.tcl` with their configuration |
+| bench/ | ngspice decks; the runners `modulator.tcl` (modulator, offset and headroom jobs) and `model.tcl` (calibration and sndr jobs), which share `runs.tcl` (run folders, decks, trim, DC points, block run and model points), `pool.tcl` (the run pool), `measure.tcl` (density, recovered input, waveform reading) and `window.spice` (clock and window); the block deck and testbench tops of the model, the cocotb calibration test, the spectrum, the reset and flow benches with their report readers `logic.tcl`, the census of a run's cost `census.tcl`, the follower that prints `make sim`'s runs `follow.tcl`, the crossings runner and its configuration, the paired solver runs `solver.tcl` with their configuration, and the ideal loop `ideal_loop.tcl` |
 | signoff/ | the two configurations, the copies of the specification's limits, and `pending` |
 | tests/ | unit tests of the measurements and of the decks' arithmetic, their cases, and planted faults |
 | doc/ | the datasheet and its curves (plots.py), design review, design failures, the crossings record, the layout picture |
