@@ -722,9 +722,11 @@ The trim DAC is the largest block after the first integrator: its 64 unit source
 Curves
 ------
 
-The curves are drawn by ``make plots`` (doc/plots.py) from the typical runs of the ota1,
-noise, model_sndr and modulator benches, run with the benches of commit 60e8060, whose
-figures are those of the CI runs of 33335ea and 548dcf4.
+The curves are drawn by doc/plots.py from the typical runs of the ota1, noise, model_sndr
+and modulator benches that ``make plots`` ran on the code of cec8b48, whose figures are
+those of its CI run. ``make plots`` stopped with an error after those runs, before its
+drawing step, because ``signoff sim`` judged sndr_corners at tt (doc/failures.rst); the
+drawing step was then run by hand with the Makefile's own command.
 
 .. figure:: ota1_loop.png
 

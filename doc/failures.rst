@@ -259,6 +259,12 @@ Benches
   limit sweep, ±27 µV about the balance point, stopped where the second integrator's
   incremental gain had fallen to 41 against a tenth of its peak at 38, so the measure
   failed and the whole modulator job with it. The sweep now spans ±36 µV in 61 points.
+- **make sim and make plots stop after their runs (open).** ``signoff sim`` judges every
+  row that reads a bench at the corner it runs, whatever the row's corners, and exits 1
+  when one gives no value. The modulator job prints corner_sndr_db only at ss and ff, so
+  at tt sndr_corners gives none and both targets stop after the modulator job, although
+  every run and figure is there (found after the CI run of cec8b48; not mended yet). The
+  mend is to run the model's sine on ±160 mV at tt too, at about 10 s.
 - **make -n started a sign-off.** A recipe line that holds ``$(MAKE)`` runs even under
   ``make -n``, so a dry run of the first ``make test`` that ran the unit tests beside the
   sign-off through ``$(MAKE) unit`` started ``signoff run`` itself, which we stopped. The

@@ -165,11 +165,11 @@ spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Draws the core, then runs the modulator job at typical on both ranges: the trim, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9%, and the model at the same points. Each run is printed with its range as it ends, and the figures and rows at the end; 9 to 14 minutes on 8 cores. |
+| `make sim` | Draws the core, then runs the modulator job at typical on both ranges: the trim, then ±0.5, ±0.75 and ±1.0 of full scale, ±0.5 with CLK low for 49.9%, and the model at the same points. Each run is printed with its range as it ends, and the figures and rows at the end; 9 to 14 minutes on 8 cores. It should now end with an error, since signoff sim judges sndr_corners at tt, where the job prints no figure for it, as the same call did in `make plots` (doc/failures.rst; `make sim` itself was not run); the runs and figures before it stand. |
 | `make layout` | Draws the first integrator into build/gds/redzo_int1.gds. |
 | `make unit` | Runs the unit tests of the bench measurements, the decks' arithmetic, the logic benches' report readers and the spectrum. |
 | `make test` | Draws the core, then runs `signoff run` on signoff/redzo.toml with the unit tests and the other configurations in `signoff/` beside it, and prints their logs after it. Fails if any of them fails. |
-| `make plots` | Draws the core, runs the ota1, noise, model_sndr and modulator benches at tt and draws the datasheet's curves into doc/ (doc/plots.py). |
+| `make plots` | Draws the core, runs the ota1, noise, model_sndr and modulator benches at tt and draws the datasheet's curves into doc/ (doc/plots.py). It stops before the drawing for the same reason as `make sim`; `build/venv/bin/python3 doc/plots.py build/signoff doc` draws from the runs it made. |
 | `make crossings` | Outside CI: each block's shortest bench at six crossings of the supply, temperature and process ranges, and the modulator job at three, written to doc/crossings.rst. |
 | `tclsh bench/ideal_loop.tcl FOLDER [ZERO ...]` | Outside CI: the loop of the plan's form on the model with ideal blocks, over densities near 0.4 and 0.8 that are not exact fractions, for each zero in units of T: the longest run of equal bits and the largest swings (doc/failures.rst). |
 | `tclsh bench/solver.tcl run SETTING,...` | Outside CI: paired runs of the reference solver and each named setting of bench/modulator.tcl at ss and ff on both ranges (bench/solver.toml), about 8 minutes of 8 cores a setting and 10 for the reference; `report` writes every batch under build/solver to doc/solver.rst. |
