@@ -388,8 +388,13 @@ The crossings of `make crossings` (doc/crossings.rst) are the supply, temperatur
 process corners that CI does not run: ss at -40 °C and 1.9 V, ff at 85 °C and 1.7 V, ss
 transistors with low passives, ff transistors with high passives, and tt at -40 °C and
 85 °C. The first run, on the schematic, found the trim DAC's gate loop at 51.5° with ss
-transistors and low passives (doc/failures.rst). After that was mended, every row judged at
-the crossings was met.
+transistors and low passives (doc/failures.rst). The run of cec8b48's code, with the
+modulator job at ss at -40 °C and 1.9 V, ff at 85 °C and 1.7 V and ss with low passives,
+met all 195 rows judged there: fullscale_error at most 0.33%, startup_cycles at most 20,
+loop_runs at most 5, swing_headroom at least 0.55 V (ss with low passives) and
+sndr_corners at least 93.0 dB. function_typ and duty_error, which the configuration holds
+at typical only, print as not measured at the three (six entries), since the job there
+runs the extreme plan and prints no such figure.
 
 ## Files
 
