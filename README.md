@@ -246,7 +246,7 @@ signoff starts the jobs as its rows come, so the six modulator jobs first, and a
 its place while it waits on the pool. `make test` therefore runs signoff/redzo.toml with
 `-j` at 1.5 times the cores (12 on 8 cores). Then the offset jobs, short chains of runs in
 series, start beside the modulator jobs, and the pool still holds the ngspice runs to one
-a core. Each command bench has `minutes = 60`. On 2 cores three jobs share the pool, and a
+a core. Each command bench has `minutes = 60`, the headroom bench, two transients side by side, 30. On 2 cores three jobs share the pool, and a
 count of the runs of each job through the pool's order gives about 43 minutes for the
 longest, a modulator job at ss.
 
