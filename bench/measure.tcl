@@ -245,16 +245,21 @@ proc measure::paired_mean {a b} {
     return [expr {$sum / [llength $a]}]
 }
 
-# Least and greatest of a list of numbers.
-proc measure::spread {values} {
+# A list of numbers, none missing, for the figure named by what.
+proc measure::numbers {values what} {
     if {[llength $values] == 0} {
-        error "no values to take the spread of"
+        error "no values to take the $what of"
     }
     foreach value $values {
         if {![string is double -strict $value]} {
             error "'$value' is not a number"
         }
     }
+}
+
+# Least and greatest of a list of numbers.
+proc measure::spread {values} {
+    numbers $values spread
     set sorted [lsort -real $values]
     return [list [lindex $sorted 0] [lindex $sorted end]]
 }
@@ -390,14 +395,7 @@ proc measure::worst_steps {pairs} {
 
 # Least of a list of figures.
 proc measure::least {values} {
-    if {[llength $values] == 0} {
-        error "no values to take the least of"
-    }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "'$value' is not a number"
-        }
-    }
+    numbers $values least
     return [tcl::mathfunc::min {*}$values]
 }
 

@@ -535,10 +535,11 @@ proc model_point {folder vin_mv code span_mv} {
     if {[string length $bits] != $measured_cycles} {
         error "the model printed [string length $bits] bits, not $measured_cycles"
     }
-    set d [measure::density [split $bits ""]]
+    set bits [split $bits ""]
+    set d [measure::density $bits]
     return [dict create density $d recovered_mv [measure::recovered_mv $d $span_mv] \
         v1_peak_v $peak1 v2_peak_v $peak2 v1_rms_v $rms1 v2_rms_v $rms2 \
-        longest_run [measure::longest_run [split $bits ""]]]
+        longest_run [measure::longest_run $bits]]
 }
 
 # White input noise of the model with the noise run's in-band rms, from its log.
