@@ -125,7 +125,10 @@ Operating conditions
 
 The DAC pulse lasts exactly the clock's low time, so the gain follows the duty cycle: a
 clock low for 49% of the period reads the input 2% high. The ±0.1% duty tolerance adds
-0.2% to the gain error budget, which grows from 0.7% to 0.9% on both ranges. At tt the
+0.2% to the gain error budget, which grows from 0.7% to 0.9% on both ranges. A source
+resistance Rs a side forms a divider with Rin (40 kΩ), so the modulator reads the
+bridge's open-circuit voltage lower by Rs/(Rin + Rs): 1.2% for the bridge above. That
+term lies outside the gain budget. At tt the
 modulator job also runs ±0.5 of full scale with the clock low for 49.9% of the period
 (duty_error below).
 
@@ -142,9 +145,11 @@ from the block run at the same corner; "logic" is the calibration block in Icaru
 through the stock OpenROAD flow. Corners are tt (1.8 V, 27 °C), ss (1.7 V, -40 °C,
 resistors and capacitors high) and ff (1.9 V, 85 °C, low), and mismatch samples run at
 tt. At ss and ff the modulator is trimmed with a bridge offset of +3.1 mV on ±160 mV and
--2.6 mV on ±40 mV, so its rows there are read at trim codes 20 and 42. The slow and fast
-timing corners are the
-flow's own (see Calibration). Every row is met.
+-2.6 mV on ±40 mV, so its rows there are read at trim codes 20 and 42. Every error of the
+recovered input (function_typ, recovered_error, fullscale_error and duty_error) is taken
+against the differential voltage at inp and inn, averaged over the window, not against
+the bridge's open-circuit voltage. The slow and fast timing corners are the flow's own
+(see Calibration). Every row is met.
 
 .. list-table::
    :header-rows: 1

@@ -121,7 +121,9 @@ loop ran runs of 9 to 14 and swung twice as wide as its model. The zero now sits
 same CI run).
 
 The modulator from the modulator job of that run, recovered minus applied input (less the
-bridge offset at ss and ff) in % of the applied input's magnitude:
+bridge offset at ss and ff) in % of the applied input's magnitude. The applied input is the
+differential voltage at inp and inn, averaged over the window, not the bridge's
+open-circuit voltage (see Ports):
 
 | Corner, range | Trim code | -1.0 | -0.75 | -0.5 | +0.5 | +0.75 | +1.0 of full scale | Supply current |
 |---|---|---|---|---|---|---|---|---|
@@ -189,7 +191,9 @@ spectrum) and cocotb 2.1 (the calibration bench) from PyPI.
 The DAC pulse lasts exactly the CLK-low time, so the converter's gain follows the clock's
 duty cycle. A clock low for 49% of the period reads a 20 mV input 2% high. The 0.1%
 tolerance costs 0.2% of gain, which takes the gain budget from 0.7% to 0.9% on both
-ranges. At typical the modulator job also runs ±0.5 of full scale with CLK low for 49.9%
+ranges. The bridge's source resistance Rs a side forms a divider with Rin (40 kΩ), so the
+voltage at inp and inn is the bridge's open-circuit voltage less Rs/(Rin + Rs) of it:
+1.2% for a bridge of 1 kΩ arms (500 Ω a side). That term lies outside the gain budget. At typical the modulator job also runs ±0.5 of full scale with CLK low for 49.9%
 of the period (duty_error).
 
 On chip the trim code comes from the calibration block (rtl/redzo_cal.sv), which searches
