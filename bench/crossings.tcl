@@ -3,7 +3,7 @@
 # mismatch, and the modulator job at the first three, and writes doc/crossings.rst.
 
 set config bench/crossings.toml
-set corners {ss_cold_high ff_hot_low ss_passives_low ff_passives_high tt_cold tt_hot}
+set corners {ss_cold_high ff_hot_low ss_hot ss_passives_low ff_passives_high tt_cold tt_hot}
 set benches {ota1 ota2 bias dacratio noise trim comp rzctl}
 set long_corners {ss_cold_high ff_hot_low ss_passives_low}
 set long_benches {modulator}

@@ -2,7 +2,6 @@ ota1 loop gain of the first integrator
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
-Iib vdd ib 11.25u
 Vrefp refp_s 0 1.3
 Rrefp refp_s refp 50
 Vrefn refn_s 0 0.5
@@ -26,6 +25,11 @@ Rrz40 rz40_s rz40 50
 Vlow low_s 0 0
 Rlow low_s low 50
 
+* BIAS AND TRIM AT CODE 32
+* As redzo_mod wires them, so OTA1's current follows Rb over the corners.
+Xbias vdd 0 vcm ib ib2 ibt redzo_bias
+Xtrim vdd 0 ibt 0 0 0 0 0 vdd vgp vgn redzo_trimdac
+
 * DEVICE
 Xdut vdd 0 inp inn vgp vgn outp outn fbp fbn refp refn vcm ib low low rz40 low low rz160 redzo_int1
 
@@ -37,7 +41,6 @@ Rdcn vgn fbp 50meg
 * NEXT STAGE
 * The second integrator itself, with its feedback closed. Its C2 branch has no DC path either,
 * so 50 Mohm from each internal virtual ground to the opposite output sets its operating point.
-Iib2 vdd ib2 5.625u
 Xload vdd 0 outp outn o2p o2n o2p o2n vcm ib2 redzo_int2
 Rdc2p xload.vg2p o2n 50meg
 Rdc2n xload.vg2n o2p 50meg
