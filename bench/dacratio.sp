@@ -2,7 +2,7 @@ dacratio full-scale DAC currents of the two ranges
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
-Iib vdd ib 11.25u
+Iib vdd ib 14.0625u
 Vrefp refp_s 0 1.3
 Rrefp refp_s refp 50
 Vrefn refn_s 0 0.5

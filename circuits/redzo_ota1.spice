@@ -12,8 +12,8 @@ XMPB2 pbias2 pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 * so both outputs rise to vdd and lift vgp/vgn through the integrating capacitors; coming
 * back down they drag the tail out of saturation and sit at vss for 3 us more. XMPULL pulls
 * biasp down while the loads carry under half their current; in operation sense sits near vdd.
-XMSENSE sense biasp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; load copy, 2.6 uA in operation
-XMSINK sense ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.1 uA, trips at 35 to 48% of load current
+XMSENSE sense biasp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; load copy, 3.3 uA in operation
+XMSINK sense ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.5 uA, trips at 35 to 48% of load current
 XMDRIVEP pull sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDRIVEN pull sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPULL biasp pull vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 110 to 220 uA; at twice the width biasp overshoots at ss
@@ -38,7 +38,7 @@ XM9 outn pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.
 * MILLER COMPENSATION
 XRZP firstp ccp vss sky130_fd_pr__res_high_po_1p41 l=3.97 ; 1.2 kohm, near 1/gm6, larger flattens the loop gain at ss
 XRZN firstn ccn vss sky130_fd_pr__res_high_po_1p41 l=3.97
-XCCP1 ccp outp sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 ; three make 5 pF, 13 MHz unity gain
+XCCP1 ccp outp sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 ; three make 5 pF, 16 MHz unity gain
 XCCP2 ccp outp sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 XCCP3 ccp outp sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 XCCN1 ccn outn sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
