@@ -29,6 +29,21 @@ OTA1
 - **Output common mode 38 mV low.** The first CMFB amplifier left the output common
   mode 38 mV below VCM. We rebuilt it as the present pair XMC1 and XMC2 into XMD and
   the tail part XM5B.
+- **Unity gain 9.1 MHz hot with high passives.** OTA1's unity gain is about gm1/Cc. Its
+  current is vcm/Rb from the bias block, so it falls with Rb at res high. The input pair
+  runs in weak inversion (gm/Id of 24 at tt), so gm1 falls further when hot, and Cc grows
+  at cap high. The ota1 bench had fed ib from an ideal 11.25 µA and no corner crossed ss
+  with 85 °C, so neither showed it. Fed from redzo_bias as redzo_mod wires it, the bench
+  read 9.11 MHz at ss, 85 °C and 1.7 V, and 9.06 MHz at ff with high passives, 85 °C and
+  1.7 V (``signoff sim`` of the ota1 bench at commit 2d8f105, extracted core). ib1 now
+  takes ten units of vcm/(8 Rb), not eight. Every current in OTA1 follows ib, so gm6 rose
+  with gm1 and the phase margin rose too. Over 1.7 and 1.9 V and -40 and 85 °C at tt, ss,
+  ff, ss with low passives and ff with high passives, the unity gain is now 11.27 MHz at
+  worst (ff, high passives, 85 °C, 1.7 V) and the loop's phase margin 70.2° at worst (ff,
+  85 °C, 1.9 V), against 66.5° before (``signoff sim signoff/redzo.toml ota1 --corner C
+  --at temp=-40,85 --at vdd=1.7,1.9``, bench/crossings.toml for the passives, commit
+  b8b68a3, extracted core). The supply current rose by 0.07 mA at ss and 0.09 mA at ff
+  (modulator job, same commit).
 
 OTA2
 ----

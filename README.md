@@ -193,8 +193,9 @@ duty cycle. A clock low for 49% of the period reads a 20 mV input 2% high. The 0
 tolerance costs 0.2% of gain, which takes the gain budget from 0.7% to 0.9% on both
 ranges. The bridge's source resistance Rs a side forms a divider with Rin (40 kΩ), so the
 voltage at inp and inn is the bridge's open-circuit voltage less Rs/(Rin + Rs) of it:
-1.2% for a bridge of 1 kΩ arms (500 Ω a side). That term lies outside the gain budget. At typical the modulator job also runs ±0.5 of full scale with CLK low for 49.9%
-of the period (duty_error).
+1.2% for a bridge of 1 kΩ arms (500 Ω a side). That term lies outside the gain budget.
+At typical the modulator job also runs ±0.5 of full scale with CLK low for 49.9% of the
+period (duty_error).
 
 On chip the trim code comes from the calibration block (rtl/redzo_cal.sv), which searches
 each range's code over shorted inputs in 49,536 clock cycles (48.4 ms); doc/datasheet.rst
