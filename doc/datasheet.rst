@@ -136,7 +136,7 @@ Performance
 -----------
 
 Every figure below comes from the ``signoff run`` of ``bash .ci/run`` in a fresh clone of
-commit cec8b48 with an empty HOME, on 2026-12-26. It exited 0 after 1,823 s, and
+commit 646cffb with an empty HOME, on 2026-12-27. It exited 0 after 3,099 s, and
 signoff/redzo.toml and signoff/redzo_int1.toml both ended in SIGNOFF PASS. Every
 modulator transient ran with KLU, which passed the paired solver runs. "Extracted" is
 the extracted netlist of the drawn first integrator with the other blocks as schematics;
@@ -167,22 +167,22 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      -
    * - ota1_gain
      - ≥ 60 dB
-     - 76.4 dB
+     - 77.8 dB
      - ff
      - extracted
    * - ota1_ugf
      - ≥ 10 MHz
-     - 12.7 MHz
-     - ff
+     - 15.5 MHz
+     - ss
      - extracted
    * - ota1_pm
      - ≥ 55°
-     - 64.9°
+     - 70.2°
      - ff
      - extracted
    * - ota1_cm_pm
      - ≥ 55°
-     - 79.4°
+     - 79.3°
      - ss
      - extracted
    * - ota2_pm
@@ -197,7 +197,7 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - schematic
    * - bias_pm
      - ≥ 55°
-     - 66.2°
+     - 66.8°
      - ss
      - schematic
    * - bias_startup
@@ -212,7 +212,7 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - extracted
    * - supply_current
      - ≤ 0.8 mA
-     - 0.428 mA
+     - 0.506 mA
      - tt, ±160 mV
      - extracted
    * - recovered_error
@@ -222,18 +222,18 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - extracted
    * - offset_trimmed
      - ≤ 0.3 mV
-     - 0.078 mV
+     - 0.072 mV
      - ss, ±40 mV
      - extracted
    * - offset_sigma
      - ≤ 2.5 mV
-     - 0.55 mV (sigma of 8 samples)
+     - 0.29 mV (sigma of 8 samples)
      - tt, ±160 mV
      - extracted, mismatch
    * - offset_trimmed_mismatch
      - ≤ 0.3 mV
      - 0.12 mV
-     - tt, ±160 mV, sample 1
+     - tt, ±160 mV, sample 2
      - extracted, mismatch
    * - range_ratio
      - 3.96 to 4.04
@@ -242,22 +242,22 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - extracted, mismatch
    * - noise
      - ≤ 2.5 µVrms
-     - 2.17 µVrms
+     - 2.16 µVrms
      - ff, ±160 mV
      - extracted, estimate from .noise
    * - model_agreement
      - ≤ 0.5% of full scale
-     - 0.045% (0.030% on ±160 mV)
-     - tt, ±40 mV
+     - 0.045% (0.015% on ±40 mV)
+     - tt, ±160 mV
      - model against extracted
    * - sndr (stretch)
      - ≥ 85 dB
-     - 93.2 dB, full-scale sine
+     - 93.3 dB, full-scale sine
      - tt
      - model
    * - calibration
      - ≤ 1 step
-     - 1 step
+     - 0 steps (150 landings)
      - tt
      - model and logic
    * - reset_unknown
@@ -300,9 +300,24 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      -
      -
      -
+   * - ota1_gain_slow_hot
+     - ≥ 60 dB
+     - 79.6 dB
+     - ss, 85 °C, 1.9 V
+     - extracted
+   * - ota1_ugf_slow_hot
+     - ≥ 10 MHz
+     - 11.3 MHz
+     - ss, 85 °C, 1.7 V
+     - extracted
+   * - ota1_pm_slow_hot
+     - ≥ 55°
+     - 79.6°
+     - ss, 85 °C, 1.9 V
+     - extracted
    * - ota1_tail_margin
      - ≥ 50 mV
-     - 188 mV
+     - 180 mV
      - ss
      - extracted
    * - ota2_tail_margin
@@ -312,12 +327,12 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - schematic
    * - fullscale_error
      - ≤ 2%
-     - 0.24%
+     - 0.25%
      - ss, ±40 mV
      - extracted
    * - offset_injected
      - ≤ 0.3 mV
-     - 0.078 mV
+     - 0.072 mV
      - ss, ±40 mV
      - extracted
    * - resistor_noise
@@ -347,8 +362,8 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - schematic
    * - trim_dnl
      - ≤ 0.2 LSB
-     - 0.123 LSB (16 samples)
-     - tt, sample 5
+     - 0.087 LSB (16 samples)
+     - tt, sample 2
      - schematic, mismatch
    * - trim_loop_pm
      - ≥ 55°
@@ -357,7 +372,7 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - schematic
    * - trim_startup
      - ≤ 2%
-     - 0.25%
+     - 0.26%
      - ss
      - schematic
    * - comp_delay
@@ -387,13 +402,13 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - schematic
    * - startup_cycles
      - ≤ 32 cycles
-     - 23 cycles
-     - ff, ±40 mV
+     - 22 cycles
+     - ff, both ranges
      - extracted
    * - loop_runs
      - ≤ 8 bits
      - 5 bits
-     - ff, ±160 mV
+     - ff, both ranges
      - extracted
    * - swing_headroom
      - ≥ 0.2 V
@@ -402,17 +417,17 @@ the bridge's open-circuit voltage. The slow and fast timing corners are the flow
      - extracted
    * - swing_headroom_low_supply
      - ≥ 0.2 V
-     - 0.58 V (0.59 V at 85 °C)
+     - 0.57 V (0.59 V at 85 °C)
      - ff, 1.7 V, -40 °C, ±160 mV
      - extracted
    * - swing_model_agreement
      - ≤ 25%
-     - 9.6%
-     - ss, ±40 mV
+     - 12.2%
+     - ff, ±40 mV
      - model against extracted
    * - sndr_corners
      - ≥ 85 dB
-     - 93.0 dB (93.7 dB at ss)
+     - 93.1 dB (93.7 dB at ss)
      - ff, ±160 mV
      - model with the corner's parameters and noise
 
@@ -427,10 +442,11 @@ edge at each corner, on the extracted core, and mended what the DC rows had not 
   (0.5 V referred to the input at code 42), which overloaded the loop at full scale for up
   to 82 cycles. Its compensation now returns to vdd, so the follower holds the units off
   until the bias is up; after the first edge the output departs from its operating point
-  by at most 19.6 mV at codes 0 and 63 (ff; 8.9 mV at ss, 3.1 mV at tt).
+  by at most 19.6 mV at codes 0 and 63 (ff; 9.0 mV at ss, 3.2 mV at tt).
 - OTA1 sat at the rails until five cycles after the first edge while its 45 pF load gates
   slewed. A copy of the loads now trips a pull-down on those gates while the loads carry
-  under half their current, and OTA1 leaves saturation by 10.4 µs at every corner.
+  under half their current, and OTA1's output common mode is within 50 mV of vcm by
+  9.9 µs at every corner (+1.0 point on ±40 mV, the CI run's decks run to 25 µs).
 - The RZ control held a DAC line on while the clock idled low before its first edge. Every
   line now stays open until the clock runs, so the clock may start at any time after the
   supply.
@@ -458,49 +474,50 @@ parameters):
      - 16
      - 4
      - 0.84 V
-     - 0.028, 0.034 V
-     - 6.0%
+     - 0.028, 0.032 V
+     - 14.0%
      -
    * - tt, ±160 mV
-     - 17
+     - 16
      - 4
-     - 0.75 V
-     - 0.111, 0.132 V
-     - 6.8%
-     - 93.2 dB (sndr)
+     - 0.74 V
+     - 0.113, 0.136 V
+     - 4.6%
+     - 93.3 dB (sndr)
    * - ss, ±40 mV
      - 0
-     - 4
+     - 3
      - 0.75 V
      - 0.023, 0.026 V
-     - 9.6%
+     - 7.1%
      -
    * - ss, ±160 mV
      - 0
      - 3
      - 0.68 V
-     - 0.091, 0.106 V
-     - 5.3%
+     - 0.091, 0.103 V
+     - 8.9%
      - 93.7 dB
    * - ff, ±40 mV
-     - 23
-     - 4
+     - 22
+     - 5
      - 0.84 V
-     - 0.035, 0.044 V
-     - 7.3%
+     - 0.035, 0.042 V
+     - 12.2%
      -
    * - ff, ±160 mV
-     - 23
+     - 22
      - 5
      - 0.71 V
-     - 0.143, 0.183 V
-     - 5.7%
-     - 93.0 dB
+     - 0.144, 0.191 V
+     - 4.7%
+     - 93.1 dB
 
 The start-up is the count of cycles from the first edge until \|v2\| stays within twice its
-peak over the window's last 128 cycles. At tt and ff OTA1 now integrates the input for
-about a microsecond before the first edge with every DAC line open, which the loop works
-off in 16 to 23 cycles; at ss OTA1 comes up just before the edge.
+peak over the window's last 128 cycles. OTA1's output common mode is within 50 mV of vcm
+by 9.3 to 9.9 µs, so OTA1 integrates the input for 0.6 to 1.2 µs before the first edge
+with every DAC line open. The loop works that off in 16 to 22 cycles at tt and ff; at ss
+its swing before the window stays within twice its swing in the window (0 cycles).
 
 Calibration
 -----------
@@ -542,18 +559,18 @@ They run in five Icarus processes at once, each taking every fifth offset from r
      - Value
      - Source
    * - Worst distance from the nearest code (calibration row, at most 1)
-     - 1 code
+     - 0 codes
      - model, tt
    * - Landings on the nearest code
-     - 148 of 150
+     - 150 of 150
      - model, tt
    * - Trim step per code
      - 0.255 mV
      - block run, tt (extracted core)
 
-The two landings one code away sit at a rounding boundary. There the nearest code leaves
-0.126 mV and the code found 0.128 mV or 0.129 mV, because the thresholds take half of a
-0.25 mV step and the step is 0.255 mV.
+The thresholds take half of a 0.25 mV step while the step is 0.255 mV, so a landing can
+fall one code from the nearest only within about 0.003 mV of a rounding boundary. None
+did in this run.
 
 The calibration logic after the stock OpenROAD flow on sky130_fd_sc_hd:
 
@@ -612,10 +629,10 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
      - 5.684 µs, 3.037 µs
      - 5.600 µs, 3.027 µs (3.1 T)
    * - OTA1 and OTA2 gain at 10 Hz
-     - 77.3 dB, 58.1 dB
+     - 77.9 dB, 58.1 dB
      -
    * - Output limits, v1 and v2
-     - 1.463 V, 1.578 V
+     - 1.435 V, 1.578 V
      -
    * - DAC level, ±160 mV and ±40 mV
      - 199.71 mV, 49.95 mV
@@ -624,7 +641,7 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
      - 0.255 mV
      - 0.25 mV
    * - Offset at code 32, ±160 mV and ±40 mV
-     - +0.024 mV, about 1 nV
+     - +0.024 mV, -0.006 mV
      -
 
 .. list-table::
@@ -635,24 +652,25 @@ Parameters at tt from the block run (extracted first integrator, other blocks sc
      - ±160 mV
      - ±40 mV
    * - agreement_pct_fs (±Vfs/2, at most 0.5%)
-     - 0.030% of full scale
      - 0.045% of full scale
+     - 0.015% of full scale
    * - Worst difference over ±0.5, ±0.75 and ±1.0 of full scale
-     - 0.061% of full scale
-     - 0.061% of full scale
+     - 0.076% of full scale
+     - 0.091% of full scale
    * - Peak |v1| at ±Vfs, transistors and model
-     - 0.259 V, 0.253 V
-     - 0.067 V, 0.068 V
+     - 0.273 V, 0.253 V
+     - 0.064 V, 0.070 V
    * - Peak |v2| at ±Vfs, transistors and model
-     - 0.241 V, 0.240 V
-     - 0.062 V, 0.064 V
+     - 0.255 V, 0.240 V
+     - 0.060 V, 0.066 V
 
 Both peaks are read over the same measured window: the model's after each half-period
 update, where its extremes lie, and the transistors' over the whole waveform. Before the
 loop's mends the transistors swung about 60 mV more on v1 and 110 mV more on v2 at full
 scale on ±40 mV than the model did, and we had not traced why. With the zero at 3.1 T and
-the comparator's tail slowed, the peaks at full scale agree within 4% on both ranges at
-tt, and the rms over the window within 10% at every corner (swing_model_agreement). The
+the comparator's tail slowed, the peaks at full scale agree within 10% on both ranges at
+tt, and the rms over the window within 14% at every corner (swing_model_agreement at ss
+and ff, and the same figure of the tt jobs). The
 latch's wrong decisions at small v2, which the model does not have, had widened the
 loop's swings most on ±40 mV, where v2 is smallest; we did not run the tt points with
 one of the two mends alone, so their shares are not separated.
@@ -673,20 +691,20 @@ white noise with the same in-band rms.
      - Value
      - Source
    * - Noise, 10 Hz to 1 kHz, worst corner (at most 2.5 µVrms)
-     - 2.17 µVrms at ff, ±160 mV
+     - 2.16 µVrms at ff, ±160 mV
      - estimate from .noise, extracted core
    * - Density at 10 Hz, 100 Hz and 1 kHz
-     - 237, 76.5 and 50.2 nV/√Hz
+     - 241, 76.8 and 49.8 nV/√Hz
      - estimate from .noise, tt, ±160 mV
    * - SNDR over 1 kHz, full-scale sine on ±160 mV (stretch, at least 85 dB)
-     - 93.7 dB
+     - 93.3 dB
      - model, tt
 
 Area
 ----
 
 The drawn first integrator is 491.4 µm by 267.0 µm, 131,200 µm² (redzo_int1.area_um2 of
-the CI run of 548dcf4, extracted layout). The other blocks are not drawn yet. We estimated them
+the CI run of 646cffb, extracted layout). The other blocks are not drawn yet. We estimated them
 by reading each schematic's device sizes (MOS gate area times three for diffusion and
 contacts, resistor bars with their pitch and heads, MIM units with their spacing) and
 scaling the sum by 1.53, the ratio of the drawn core's area to the same sum over its own
@@ -709,7 +727,7 @@ devices. The calibration logic's area is the die of its OpenROAD run.
      - 70,700
      - estimate from the schematic
    * - Bias
-     - 10,900
+     - 11,000
      - estimate from the schematic
    * - Comparator and RZ control
      - 1,500
@@ -718,7 +736,7 @@ devices. The calibration logic's area is the die of its OpenROAD run.
      - 12,958
      - die of the flow run (cell area 5,120 µm², 631 cells)
    * - Total
-     - 259,800
+     - 259,900
      - about 0.26 mm²
 
 The trim DAC is the largest block after the first integrator: its 64 unit sources are
@@ -728,10 +746,10 @@ Curves
 ------
 
 The curves are drawn by doc/plots.py from the typical runs of the ota1, noise, model_sndr
-and modulator benches that ``make plots`` ran on the code of cec8b48, whose figures are
-those of its CI run. ``make plots`` stopped with an error after those runs, before its
-drawing step, because ``signoff sim`` judged sndr_corners at tt (doc/failures.rst); the
-drawing step was then run by hand with the Makefile's own command.
+and modulator benches on the code of b8b68a3, whose circuits are those of the CI run
+above. We ran ``make plots``' four ``signoff sim`` commands one by one and then its
+drawing command, since ``make plots`` stops with an error after the modulator's run,
+where ``signoff sim`` judges sndr_corners at tt (doc/failures.rst).
 
 .. figure:: ota1_loop.png
 

@@ -371,3 +371,9 @@ doc/failures.rst.
      - The bench table
      - Met. The headroom bench runs 2 jobs of 2 transients (586 CPU-s in all) beside the
        merged jobs, in place of a rerun of the ff job at 1.7 V.
+   * - 33
+     - OTA1 at 9.1 MHz, ss or ff with high passives, 85 °C.
+     - A binding row missed.
+     - ib1 at ten units; ota1 bench fed from redzo_bias.
+     - ota1_*_slow_hot, crossings
+     - Met. 11.3 MHz (CI run of 646cffb).

@@ -42,8 +42,9 @@ OTA1
   worst (ff, high passives, 85 °C, 1.7 V) and the loop's phase margin 70.2° at worst (ff,
   85 °C, 1.9 V), against 66.5° before (``signoff sim signoff/redzo.toml ota1 --corner C
   --at temp=-40,85 --at vdd=1.7,1.9``, bench/crossings.toml for the passives, commit
-  b8b68a3, extracted core). The supply current rose by 0.07 mA at ss and 0.09 mA at ff
-  (modulator job, same commit).
+  b8b68a3, extracted core). The supply current rose from 0.428 to 0.506 mA at tt, from
+  0.382 to 0.451 mA at ss and from 0.490 to 0.579 mA at ff (modulator jobs of the CI runs
+  of cec8b48 and 646cffb).
 
 OTA2
 ----

@@ -36,9 +36,9 @@ the list in `signoff/pending`, which `make test` prints first.
 ## Results
 
 All figures come from the `signoff run` of `bash .ci/run` in a fresh clone of commit
-cec8b48 with an empty HOME, on 2026-12-26, run alone on 8 cores. It exited 0 after
-1,823 s, both signoff/redzo.toml and signoff/redzo_int1.toml ended in SIGNOFF PASS, the
-lock matched and the four planted faults were caught. "Extracted" means the extracted
+646cffb with an empty HOME, on 2026-12-27, run alone on 8 cores. It exited 0 after
+3,099 s (see Budget for the time), both signoff/redzo.toml and signoff/redzo_int1.toml
+ended in SIGNOFF PASS, the lock matched and the four planted faults were caught. "Extracted" means the extracted
 netlist of the drawn first integrator with the other blocks as schematics; "schematic"
 means the block's own schematic. Corners are tt (1.8 V, 27 °C), ss (1.7 V, -40 °C, res
 and cap high) and ff (1.9 V, 85 °C, res and cap low). Mismatch samples run at tt. At ss
@@ -59,45 +59,48 @@ mends the same runs moved by up to 96.9 µV at ff.
 
 | Row | Limit | Worst, where (range over the runs) | Source |
 |---|---|---|---|
-| ota1_gain | ≥ 60 dB | 76.4 dB at ff (76.4 to 81.1) | extracted |
-| ota1_ugf | ≥ 10 MHz | 12.7 MHz at ff (12.7 to 13.6) | extracted |
-| ota1_pm | ≥ 55° | 64.9° at ff (64.9 to 83.2) | extracted |
-| ota1_cm_pm | ≥ 55° | 79.4° at ss (79.4 to 83.9) | extracted |
+| ota1_gain | ≥ 60 dB | 77.8 dB at ff (77.8 to 81.2) | extracted |
+| ota1_ugf | ≥ 10 MHz | 15.5 MHz at ss (15.5 to 17.4) | extracted |
+| ota1_pm | ≥ 55° | 70.2° at ff (70.2 to 85.6) | extracted |
+| ota1_cm_pm | ≥ 55° | 79.3° at ss (79.3 to 81.9) | extracted |
 | ota2_pm | ≥ 55° | 77.4° at tt (77.4 to 78.3) | schematic |
 | ota2_cm_pm | ≥ 55° | 96.1° at ff (96.1 to 107.2) | schematic |
-| bias_pm | ≥ 55° | 66.2° at ss (66.2 to 69.9) | schematic |
+| bias_pm | ≥ 55° | 66.8° at ss (66.8 to 70.6) | schematic |
 | bias_startup | ≤ 20 µs | 8.7 µs at ss (7.3 to 8.7) | schematic |
 | function_typ | ≤ 2% | 0.11% at tt, ±160 mV (0.07 on ±40 mV) | extracted |
-| supply_current | ≤ 0.8 mA | 0.428 mA at tt | extracted |
-| recovered_error | ≤ 2% | 0.45% at ss, ±40 mV (0.04 to 0.45) | extracted |
-| offset_trimmed | ≤ 0.3 mV | 0.078 mV at ss, ±40 mV (0.000 to 0.078) | extracted |
-| offset_sigma | ≤ 2.5 mV | 0.55 mV, tt, 8 samples, ±160 mV (0.40 on ±40 mV) | extracted |
+| supply_current | ≤ 0.8 mA | 0.506 mA at tt | extracted |
+| recovered_error | ≤ 2% | 0.45% at ss, ±40 mV (0.07 to 0.45) | extracted |
+| offset_trimmed | ≤ 0.3 mV | 0.072 mV at ss, ±40 mV (0.005 to 0.072) | extracted |
+| offset_sigma | ≤ 2.5 mV | 0.29 mV, tt, 8 samples, ±160 mV (0.22 on ±40 mV) | extracted |
 | offset_trimmed_mismatch | ≤ 0.3 mV | 0.12 mV, tt, 8 samples a range | extracted |
 | range_ratio | 3.96 to 4.04 | 3.993 to 4.009, tt, 16 samples, in both configurations | extracted |
-| noise | ≤ 2.5 µVrms | 2.17 µVrms at ff, ±160 mV (1.56 to 2.17) | extracted, estimate from .noise |
-| model_agreement | ≤ 0.5% of full scale | 0.045% at tt, ±40 mV (0.030 on ±160 mV) | model against extracted |
-| sndr (stretch) | ≥ 85 dB | 93.2 dB at tt, full-scale sine | model |
-| calibration | ≤ 1 step | 1 step at tt | model and logic, offsets from the extracted core |
+| noise | ≤ 2.5 µVrms | 2.16 µVrms at ff, ±160 mV (1.55 to 2.16) | extracted, estimate from .noise |
+| model_agreement | ≤ 0.5% of full scale | 0.045% at tt, ±160 mV (0.015 on ±40 mV) | model against extracted |
+| sndr (stretch) | ≥ 85 dB | 93.3 dB at tt, full-scale sine | model |
+| calibration | ≤ 1 step | 0 steps at tt (150 landings) | model and logic, offsets from the extracted core |
 | reset_unknown | 0 | 0 | logic, Icarus |
 | flow_drc, flow_antenna | 0 | 0 and 0 | logic, OpenROAD flow |
 | setup_slack_slow, setup_slack_fast | ≥ 0 ns | 386.0 ns and 387.4 ns, 5% derate | logic, OpenROAD flow |
 | hold_slack_slow, hold_slack_fast | ≥ 0 ns | 0.865 ns and 0.196 ns, 5% derate | logic, OpenROAD flow |
-| fullscale_error (project) | ≤ 2% | 0.24% at ss, ±40 mV (0.03 to 0.24), every corner | extracted |
-| offset_injected (project) | ≤ 0.3 mV | 0.078 mV at ss, ±40 mV (0.019 to 0.078) | extracted |
-| startup_cycles (project) | ≤ 32 cycles | 23 cycles at ff, ±40 mV (0 to 23) | extracted |
-| loop_runs (project) | ≤ 8 bits | 5 at ff, ±160 mV (3 to 5) | extracted |
+| ota1_gain_slow_hot (project) | ≥ 60 dB | 79.6 dB at ss, 85 °C, 1.9 V (79.6 to 80.4) | extracted |
+| ota1_ugf_slow_hot (project) | ≥ 10 MHz | 11.3 MHz at ss, 85 °C, 1.7 V (11.3 to 11.6) | extracted |
+| ota1_pm_slow_hot (project) | ≥ 55° | 79.6° at ss, 85 °C, 1.9 V (79.6 to 80.3) | extracted |
+| fullscale_error (project) | ≤ 2% | 0.25% at ss, ±40 mV (0.03 to 0.25), every corner | extracted |
+| offset_injected (project) | ≤ 0.3 mV | 0.072 mV at ss, ±40 mV (0.005 to 0.072) | extracted |
+| startup_cycles (project) | ≤ 32 cycles | 22 cycles at ff (0 to 22) | extracted |
+| loop_runs (project) | ≤ 8 bits | 5 at ff (3 to 5) | extracted |
 | swing_headroom (project) | ≥ 0.2 V | 0.68 V at ss, ±160 mV (0.68 to 0.84) | extracted |
-| swing_headroom_low_supply (project) | ≥ 0.2 V | 0.58 V at ff, 1.7 V, -40 °C (0.59 at 85 °C) | extracted |
-| swing_model_agreement (project) | ≤ 25% | 9.6% at ss, ±40 mV (5.3 to 9.6) | model against extracted |
-| sndr_corners (project) | ≥ 85 dB | 93.0 dB at ff (93.7 at ss) | model with the corner's parameters and noise |
+| swing_headroom_low_supply (project) | ≥ 0.2 V | 0.57 V at ff, 1.7 V, -40 °C (0.59 at 85 °C) | extracted |
+| swing_model_agreement (project) | ≤ 25% | 12.2% at ff, ±40 mV (4.7 to 12.2) | model against extracted |
+| sndr_corners (project) | ≥ 85 dB | 93.1 dB at ff (93.7 at ss) | model with the corner's parameters and noise |
 | duty_error (project) | ≤ 2% | 0.32% at tt, ±160 mV, CLK low 49.9% | extracted |
-| ota1_tail_margin (project) | ≥ 50 mV | 188 mV at ss | extracted |
+| ota1_tail_margin (project) | ≥ 50 mV | 180 mV at ss | extracted |
 | ota2_tail_margin (project) | ≥ 50 mV | 192 mV at ss | schematic |
 | resistor_noise (project) | 0.9 to 1.1 | 1.00 at every corner | kit model |
 | trim_step (project) | 0.2375 to 0.2625 mV | 0.251 to 0.258 mV | schematic |
-| trim_dnl (project) | ≤ 0.2 LSB | 0.123 LSB, tt, 16 samples | schematic |
+| trim_dnl (project) | ≤ 0.2 LSB | 0.087 LSB, tt, 16 samples | schematic |
 | trim_loop_pm (project) | ≥ 55° | 67.6° at ss | schematic |
-| trim_startup (project) | ≤ 2% | 0.25% at ss | schematic |
+| trim_startup (project) | ≤ 2% | 0.26% at ss | schematic |
 | comp_delay (project) | ≤ 20 ns | 1.6 ns at ss | schematic |
 | dac_pulse (project) | ≤ 0.5 ns | 0.34 ns at ss | schematic |
 | dac_dead_time (project) | ≥ 0.05 ns | 0.069 ns at ff | schematic |
@@ -108,6 +111,9 @@ and DOUT rows not shown (see `build/signoff/redzo/spec/table.md` after a run, or
 datasheet). `signoff/pending` is empty. The swing rows read the merged jobs' ±1.0 points
 (start-up, headroom, the model's rms against the transistors') and ±0.5 points (longest
 run); the model's sine at ss and ff carries the noise run's in-band noise at that corner.
+OTA1's current is ten units of vcm/(8 Rb) from the bias block, so its unity gain is least
+hot with high passives. The ota1 bench feeds OTA1 and its next stage from redzo_bias, and
+the slow-hot rows hold ss at 85 °C at both ends of the supply.
 
 The loop was read cycle by cycle from the first clock edge at each corner before these
 figures were taken, and four faults that no DC row saw were mended (doc/failures.rst):
@@ -118,7 +124,13 @@ low before its first edge; and at ff the zero had fallen to 1.36 T and the compa
 latch resolved on its own imbalance for |v2| up to 18 mV (55 of 251 decisions), so the
 loop ran runs of 9 to 14 and swung twice as wide as its model. The zero now sits at
 3.1 T nominal, TAUZ 3.04 µs at tt, 3.71 µs at ss and 2.40 µs at ff (block runs of the
-same CI run).
+same CI run). With OTA1's present bias we read the bitstream and both integrator outputs
+at each clock edge over the first 40 cycles of the +1.0 point at each corner and range
+(the CI run's decks, rerun with the waveform kept). OTA1 has integrated the input before
+the first edge, most at ff (v2 peaks at 1.26 V differential on ±160 mV in cycle 11), the
+first 0 comes in cycle 10 to 18 at ss, 22 at tt and 26 at ff, and from then the loop
+holds the steady pattern of one 0 in about ten cycles, with |v1| at most 0.34 V and |v2|
+at most 0.29 V over the window.
 
 The modulator from the modulator job of that run, recovered minus applied input (less the
 bridge offset at ss and ff) in % of the applied input's magnitude. The applied input is the
@@ -127,15 +139,15 @@ open-circuit voltage (see Ports):
 
 | Corner, range | Trim code | -1.0 | -0.75 | -0.5 | +0.5 | +0.75 | +1.0 of full scale | Supply current |
 |---|---|---|---|---|---|---|---|---|
-| tt, ±40 mV | 32 | -0.026 | -0.073 | -0.011 | +0.042 | +0.073 | +0.011 | 0.428 mA |
-| tt, ±160 mV | 32 | -0.063 | -0.108 | -0.101 | +0.101 | +0.108 | +0.078 | 0.428 mA |
-| ss, ±40 mV | 42 | -0.235 | | -0.449 | -0.399 | | -0.204 | 0.382 mA |
-| ss, ±160 mV | 20 | -0.115 | | -0.070 | +0.249 | | +0.158 | 0.382 mA |
-| ff, ±40 mV | 42 | -0.120 | | -0.197 | -0.077 | | +0.014 | 0.490 mA |
-| ff, ±160 mV | 20 | -0.100 | | -0.111 | +0.127 | | +0.123 | 0.490 mA |
+| tt, ±40 mV | 32 | -0.011 | -0.032 | -0.072 | +0.072 | +0.073 | +0.026 | 0.506 mA |
+| tt, ±160 mV | 32 | -0.078 | -0.108 | -0.101 | +0.070 | +0.108 | +0.063 | 0.506 mA |
+| ss, ±40 mV | 42 | -0.251 | | -0.448 | -0.369 | | -0.188 | 0.451 mA |
+| ss, ±160 mV | 20 | -0.115 | | -0.008 | +0.219 | | +0.173 | 0.451 mA |
+| ff, ±40 mV | 42 | -0.120 | | -0.197 | -0.046 | | -0.001 | 0.579 mA |
+| ff, ±160 mV | 20 | -0.115 | | -0.111 | +0.189 | | +0.123 | 0.579 mA |
 
-At ss on ±40 mV every point reads about 0.08 mV low, the residual of the trim (0.078 mV,
-offset_trimmed), which is 0.39% of a 20 mV input. The +1.0 point there read a further
+At ss on ±40 mV every point reads about 0.07 mV low, the residual of the trim (0.072 mV,
+offset_trimmed), which is 0.36% of a 20 mV input. The +1.0 point there read a further
 1.0% low before the trim DAC's start-up was mended; it was the start-up overload.
 
 ## Drawn core
@@ -205,7 +217,7 @@ from the density with shorted inputs: code = 32 - round(offset / 0.25 mV). The s
 benches also run the neighbouring code on the residual's side and keep the smaller
 residual, as the search's last bit would. The trim DAC's unit sources carry 3 nA, and its
 gate loop holds them off until the bias is up and settles them after power-up. From the
-first clock edge its output departs from its operating point by at most 8.9, 3.1 and
+first clock edge its output departs from its operating point by at most 9.0, 3.2 and
 19.6 mV referred to the input at codes 0 and 63 at ss, tt and ff (startup_excursion_mv,
 from 1.5 V before), and when the modulator's measured window opens, 41.75 µs after the
 supply ramp starts (bench/window.spice, which the modulator runs and the trim deck both
@@ -213,9 +225,10 @@ read), its output at code 63 is within 0.25% of its operating point at every cor
 (trim bench of the same CI run, schematic).
 
 The clock may start at any time after the supply: the RZ control keeps every DAC line
-open until the clock's first rising edge, and OTA1 is out of saturation by about 10.4 µs
-after a 10 µs supply ramp at every corner. From a first edge at 10.5 µs the loop settles
-within 23 cycles at every ±1.0 point (startup_cycles).
+open until the clock's first rising edge, and OTA1's output common mode is within 50 mV
+of vcm by 9.4, 9.9 and 9.3 µs at tt, ss and ff after a 10 µs supply ramp (+1.0 point on
+±40 mV, the CI run's decks of 646cffb run to 25 µs, extracted). From a first edge at
+10.5 µs the loop settles within 22 cycles at every ±1.0 point (startup_cycles).
 
 ## Benches
 
@@ -255,7 +268,7 @@ a core. Each command bench has `minutes = 60`, the headroom bench, two transient
 count of the runs of each job through the pool's order gives about 43 minutes for the
 longest, a modulator job at ss.
 
-The CI run of cec8b48 on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
+The CI run of 646cffb on 8 cores, from `tclsh bench/census.tcl build/signoff/redzo` in its
 clone. Transient CPU time is each transient's own timer summed; a deck's time is its wall
 time. Wall time runs from the first job's start to the last job's end. The pool never held
 more than 8 runs; with signoff's own deck runs, which start outside it, 9 were in flight at
@@ -263,38 +276,38 @@ most.
 
 | Bench | Jobs | Transients | Transient CPU time | Decks in the pool | Wall time | Most pool runs in flight |
 |---|---|---|---|---|---|---|
-| modulator | 6 (3 corners, 2 ranges) | 42 | 6,100 s | 6 block decks and 2 noise decks, 1,153 s | 1,625 s | 6 |
-| offset | 16 (8 samples, 2 ranges) | 24 | 3,245 s | | 1,126 s | 6 |
-| headroom | 2 (ff at 1.7 V, -40 and 85 °C) | 4 | 586 s | | 499 s | 2 |
-| calibration | 1 | 2 | 290 s | 1 block deck, 143 s | 752 s, with 16 s of cocotb | 2 |
-| model_sndr | 1 | | | block and noise decks, 166 s | 373 s, with the 2^18-cycle sine | 1 |
-| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 56 deck runs by signoff | | | | 215 s of deck time in all | |
-| reset, flow | 2 | | | | under 1 s and 228 s | |
+| modulator | 6 (3 corners, 2 ranges) | 42 | 11,208 s | 6 block decks and 2 noise decks, 1,576 s | 2,776 s | 6 |
+| offset | 16 (8 samples, 2 ranges) | 24 | 6,324 s | | 2,225 s | 5 |
+| headroom | 2 (ff at 1.7 V, -40 and 85 °C) | 4 | 1,096 s | | 855 s | 2 |
+| calibration | 1 | 2 | 568 s | 1 block deck, 237 s | 1,068 s, with 29 s of cocotb | 2 |
+| model_sndr | 1 | | | block and noise decks, 271 s | 779 s, with the 2^18-cycle sine | 1 |
+| ota1, ota2, bias, noise, dacratio, trim, comp, rzctl | 58 deck runs by signoff | | | | 418 s of deck time in all | |
+| reset, flow | 2 | | | | under 1 s and 372 s | |
 
 Each command job, in seconds from the first job's start (same run):
 
 | Job | Start | End | Job | Start | End |
 |---|---|---|---|---|---|
-| modulator tt, ±40 mV | 4 | 1,474 | offset ±40 mV, sample 7 | 279 | 414 |
-| modulator tt, ±160 mV | 4 | 1,411 | offset ±40 mV, sample 8 | 280 | 419 |
-| modulator ss, ±40 mV | 4 | 1,567 | offset ±160 mV, sample 1 | 411 | 798 |
-| modulator ss, ±160 mV | 4 | 1,629 | offset ±160 mV, sample 2 | 414 | 971 |
-| modulator ff, ±40 mV | 4 | 1,102 | offset ±160 mV, sample 3 | 419 | 1,020 |
-| modulator ff, ±160 mV | 4 | 1,268 | offset ±160 mV, sample 4 | 419 | 1,130 |
-| offset ±40 mV, sample 1 | 4 | 411 | offset ±160 mV, sample 5 | 457 | 670 |
-| offset ±40 mV, sample 2 | 4 | 419 | offset ±160 mV, sample 6 | 560 | 696 |
-| offset ±40 mV, sample 3 | 4 | 560 | offset ±160 mV, sample 7 | 671 | 812 |
-| offset ±40 mV, sample 4 | 11 | 457 | offset ±160 mV, sample 8 | 696 | 854 |
-| offset ±40 mV, sample 5 | 11 | 279 | model_sndr | 820 | 1,193 |
-| offset ±40 mV, sample 6 | 12 | 280 | calibration | 821 | 1,573 |
-| headroom, -40 °C | 971 | 1,468 | reset | 854 | 854 |
-| headroom, 85 °C | 1,020 | 1,470 | flow | 854 | 1,083 |
+| modulator tt, ±40 mV | 5 | 2,758 | offset ±40 mV, sample 7 | 486 | 1,915 |
+| modulator tt, ±160 mV | 5 | 2,476 | offset ±40 mV, sample 8 | 495 | 813 |
+| modulator ss, ±40 mV | 5 | 2,586 | offset ±160 mV, sample 1 | 508 | 1,307 |
+| modulator ss, ±160 mV | 5 | 2,781 | offset ±160 mV, sample 2 | 767 | 2,200 |
+| modulator ff, ±40 mV | 5 | 1,921 | offset ±160 mV, sample 3 | 770 | 1,914 |
+| modulator ff, ±160 mV | 5 | 1,942 | offset ±160 mV, sample 4 | 813 | 1,085 |
+| offset ±40 mV, sample 1 | 5 | 1,048 | offset ±160 mV, sample 5 | 1,048 | 1,377 |
+| offset ±40 mV, sample 2 | 5 | 767 | offset ±160 mV, sample 6 | 1,085 | 1,388 |
+| offset ±40 mV, sample 3 | 5 | 770 | offset ±160 mV, sample 7 | 1,307 | 2,231 |
+| offset ±40 mV, sample 4 | 18 | 508 | offset ±160 mV, sample 8 | 1,377 | 1,678 |
+| offset ±40 mV, sample 5 | 21 | 486 | model_sndr | 1,438 | 2,218 |
+| offset ±40 mV, sample 6 | 23 | 495 | calibration | 1,678 | 2,746 |
+| headroom, -40 °C | 1,928 | 2,783 | reset | 1,914 | 1,915 |
+| headroom, 85 °C | 1,930 | 2,758 | flow | 1,915 | 2,287 |
 
-The 72 transients took 142 s each on average with 8 in flight (192 s with the default
-solver in the CI run of 548dcf4); the pool's runs held 11,683 CPU-s, 1,460 s of the 8
-cores, against 1,629 s of rows, which the modulator job at ss on ±160 mV ended. In the
-CI run of eebdd3a, at one job a core, the six modulator jobs held six of the eight places
-to the end, the offset jobs ran two at a time, and those with three runs in series
+The 72 transients took 267 s each on average with 8 in flight, against 142 s in the CI
+run of cec8b48 on the machine of that run; the pool's runs held 21,280 CPU-s, 2,660 s of
+the 8 cores, against 2,784 s of rows, which the modulator job at ss on ±160 mV ended. In
+the CI run of eebdd3a, at one job a core, the six modulator jobs held six of the eight
+places to the end, the offset jobs ran two at a time, and those with three runs in series
 started at 1,325 to 1,493 s and ended the rows at 2,120 s, with 1 to 4 runs in flight over
 the last 400 s.
 
@@ -348,27 +361,27 @@ before it differ only in where the reference's longest run at ff on ±160 mV fel
 
 ### Budget
 
-| Term | CI run of cec8b48 | CI run of 548dcf4 |
+| Term | CI run of 646cffb | CI run of cec8b48 |
 |---|---|---|
-| Set-up, layout and signoff's start (.ci/setup makes the Python environment with an empty HOME) | 16 s | 18 s |
+| Set-up, layout and signoff's start (.ci/setup makes the Python environment with an empty HOME) | 22 s | 16 s |
 | Unit tests and signoff/redzo_int1.toml | beside the rows | beside the rows |
-| signoff/redzo.toml, rows | 1,629 s | 1,904 s |
-| of which the pool's runs | 72 transients and 11 decks, 11,683 CPU-s, 1,460 s at 8 cores | 72 transients and 5 decks, 14,389 CPU-s, 1,799 s at 8 cores |
-| of which the runs that the loop's rows added | 4 headroom transients (586 CPU-s) and 4 block and 2 noise decks at ss and ff (about 880 s: the modulator's 1,153 s of decks less the 270 s of the two at tt in 548dcf4) | |
-| of which the flow, the model's sines and cocotb, run beside the pool | 228 s, under 10 s a sine, 16 s | 238 s, 8 s and 14 s |
-| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 178 s | 238 s |
-| Whole run | 1,823 s (30.4 minutes) | 2,160 s (36.0 minutes) |
+| signoff/redzo.toml, rows | 2,784 s | 1,629 s |
+| of which the pool's runs | 72 transients and 11 decks, 21,280 CPU-s, 2,660 s at 8 cores | 72 transients and 11 decks, 11,683 CPU-s, 1,460 s at 8 cores |
+| of which the flow, the model's sines and cocotb, run beside the pool | 372 s, 16 s for the sine at tt, 29 s | 228 s, under 10 s a sine, 16 s |
+| signoff/redzo.toml, faults (two calibration jobs and the trim deck at 3 corners) | 293 s | 178 s |
+| Whole run | 3,099 s (51.6 minutes) | 1,823 s (30.4 minutes) |
 
-The run of cec8b48 misses the specification's 30-minute aim by 23 s, against 6 minutes
-for 548dcf4 and 2,258 s for a75b7e6, the last run before the loop's mends. The loop's
-rows added 4 transients and 6 decks to the pool, about 1,470 CPU-s (180 s of 8 cores),
-and KLU took the 72 transients from 192 to 142 s each, 26% less (part of it from the
-loop's own mends, which left fewer edges: the reference took 170 to 210 s a transient
-in the paired runs of 78abbd7, against 178 to 223 s before). The rows now end with the
-modulator job at ss on ±160 mV, whose chain is the trim (raw, trimmed) and then the
-points with the block deck beside them. The gap of 23 s stays open; the block deck at
-ss and ff (about 140 s a run, beside the points) and the offset jobs' serial chains are
-what is left to move.
+The run of 646cffb misses the specification's 30-minute aim by 21.6 minutes. It ran the
+same 72 transients and 11 decks as the run of cec8b48 (the slow-hot rows add two ota1
+deck runs of a few seconds), but each transient took 267 s on average with 8 in flight,
+against 142 s then. The cost lies in the machine, not in the circuit: after the run, the
+tt raw transient of that run with OTA1's bias at ten units and the same deck with eight
+ran side by side on the otherwise idle machine in 197 s and 195 s, with 31,691 and 31,707
+timepoints. The run of cec8b48, on the machine of that day, missed the aim by 23 s. The
+rows end with the modulator job at ss on ±160 mV, whose chain is the trim (raw, trimmed)
+and then the points with the block deck beside them. The gap stays open; the block deck
+at ss and ff (beside the points) and the offset jobs' serial chains are what is left to
+move.
 
 The ratiometric range will add about 26 transients, about 3,700 CPU-s at 142 s each, so
 about 8 minutes on 8 cores (about 38 minutes in all). On 2 cores a transient took about
@@ -378,7 +391,8 @@ decks need about 84 minutes, signoff's decks and the flow about 4, the faults ab
 the rest about 1: about 96 minutes, inside CI's 120-minute limit. With the ratiometric
 range the run would take about 150 minutes on 2 cores at the old cost a transient and
 about 125 at the new, past the limit by little. These 2-core figures are estimates from
-the counts, not runs.
+the counts, not runs, and take the cost a transient of the machine of cec8b48's run; on
+the machine of 646cffb's run, where a transient took 1.9 times as long, they do not hold.
 
 Four planted faults run in CI, each a patch applied to a copy of the project:
 
@@ -391,15 +405,18 @@ Four planted faults run in CI, each a patch applied to a copy of the project:
 
 The crossings of `make crossings` (doc/crossings.rst) are the supply, temperature and
 process corners that CI does not run: ss at -40 °C and 1.9 V, ff at 85 °C and 1.7 V, ss
-transistors with low passives, ff transistors with high passives, and tt at -40 °C and
-85 °C. The first run, on the schematic, found the trim DAC's gate loop at 51.5° with ss
-transistors and low passives (doc/failures.rst). The run of cec8b48's code, with the
-modulator job at ss at -40 °C and 1.9 V, ff at 85 °C and 1.7 V and ss with low passives,
-met all 195 rows judged there: fullscale_error at most 0.33%, startup_cycles at most 20,
-loop_runs at most 5, swing_headroom at least 0.55 V (ss with low passives) and
-sndr_corners at least 93.0 dB. function_typ and duty_error, which the configuration holds
-at typical only, print as not measured at the three (six entries), since the job there
-runs the extreme plan and prints no such figure.
+at 85 °C and 1.7 V, ss transistors with low passives, ff transistors with high passives,
+and tt at -40 °C and 85 °C. At each, `signoff sim` also runs the slow-hot rows at 85 °C
+and both supply ends with that crossing's transistors and passives. The first run, on the
+schematic, found the trim DAC's gate loop at 51.5° with ss transistors and low passives
+(doc/failures.rst). The run of b8b68a3's code, with the modulator job at ss at -40 °C and
+1.9 V, ff at 85 °C and 1.7 V and ss with low passives, met all 242 rows judged there
+(52 minutes on 8 cores): OTA1's unity gain at least 11.27 MHz (ff with high passives,
+85 °C, 1.7 V), noise at most 2.35 µVrms (ff with high passives), fullscale_error at most
+0.32%, startup_cycles at most 11, loop_runs at most 5, swing_headroom at least 0.55 V (ss
+with low passives) and sndr_corners at least 93.2 dB. function_typ and duty_error, which
+the configuration holds at typical only, print as not measured at the three (six
+entries), since the job there runs the extreme plan and prints no such figure.
 
 ## Files
 
