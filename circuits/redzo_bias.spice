@@ -44,7 +44,6 @@ xu7 x pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ib1, ten units
 * OTA1's gm1 and unity gain follow this current, which is least with Rb high and hot.
-* Eight units left 9.1 MHz at ss and at ff with high passives, at 85 C.
 xa0 ib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xa1 ib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xa2 ib1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

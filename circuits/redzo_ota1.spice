@@ -12,7 +12,7 @@ XMPB2 pbias2 pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 * so both outputs rise to vdd and lift vgp/vgn through the integrating capacitors; coming
 * back down they drag the tail out of saturation and sit at vss for 3 us more. XMPULL pulls
 * biasp down while the loads carry under half their current; in operation sense sits near vdd.
-XMSENSE sense biasp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; load copy, 3.3 uA in operation
+XMSENSE sense biasp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; load copy, 3.3 uA when saturated
 XMSINK sense ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.5 uA, trips at 35 to 48% of load current
 XMDRIVEP pull sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDRIVEN pull sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
